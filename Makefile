@@ -1,0 +1,29 @@
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+CONFIG = signoff/pistil_fuse.toml
+
+.PHONY: all netlists test read signoff clean
+
+all: netlists
+
+# the committed array netlist must be the one that its generator types out
+netlists: build/fuse_array.spice
+	cmp build/fuse_array.spice benches/fuse_array.spice
+
+build/fuse_array.spice: scripts/gen_array.tcl tests/cases/pattern.txt
+	mkdir -p build
+	$(TCLSH) scripts/gen_array.tcl tests/cases/pattern.txt $@
+
+test: all
+	$(TCLSH) tests/run.tcl
+
+# typical read of the whole array, each word against the pattern
+read: all
+	$(SIGNOFF) sim $(CONFIG) array --corner tt
+	@grep -h "^read word\|^errors\|^reads" build/signoff/pistil_fuse.sim.array/spec/array/tt/post.log
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

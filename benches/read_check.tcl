@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# usage: read_check.tcl ?READS VDD PATTERN?
+# defaults: $SIGNOFF_DIR/reads.txt, $SIGNOFF_VDD, tests/cases/pattern.txt
+
+# a read starts at a rising clk edge with rd high; its word is taken at the next rising edge,
+# with dout and dvalid sampled a setup time before it and dvalid again a hold time after it
+set setup 0.5e-9
+set hold 0.5e-9
+
+proc fail {text} {
+    puts stderr "read_check: $text"
+    exit 1
+}
+
+proc read_table {path} {
+    if {![file readable $path]} {
+        fail "no waveform file $path"
+    }
+    set stream [open $path]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    set names [lmap word [lindex $lines 0] {string tolower $word}]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        fail "$path has no header line of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            fail "$path: line [expr {$count + 2}] has [llength $line] fields, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                fail "$path: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr count
+    }
+    if {$count < 2} {
+        fail "$path holds no waveform"
+    }
+    return $columns
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} {
+        fail "the waveform has no vector $name"
+    }
+    return [dict get $table $name]
+}
+
+# value of a waveform at time t, linear between points
+proc value_at {times values t} {
+    set last [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
+        fail "time $t lies outside the waveform"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+proc rising_edges {times values threshold} {
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$previous < $threshold && $v >= $threshold} {
+            lappend edges [expr {$previous_time + ($threshold - $previous) * ($t - $previous_time) / ($v - $previous)}]
+        }
+        set previous_time $t
+        set previous $v
+    }
+    return $edges
+}
+
+proc read_pattern {path} {
+    if {![file readable $path]} {
+        fail "no pattern file $path"
+    }
+    set stream [open $path]
+    set words [dict create]
+    foreach line [split [read $stream] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\d+)\s+([01]{8})$} $line -> address bits]} {
+            fail "unreadable pattern line '$line'"
+        }
+        dict set words $address $bits
+    }
+    close $stream
+    return $words
+}
+
+if {[llength $argv] == 3} {
+    lassign $argv reads_path vdd pattern_path
+} elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)] && [info exists env(SIGNOFF_VDD)]} {
+    set reads_path [file join $env(SIGNOFF_DIR) reads.txt]
+    set vdd $env(SIGNOFF_VDD)
+    set pattern_path tests/cases/pattern.txt
+} else {
+    fail "usage: read_check.tcl READS VDD PATTERN, or run as a signoff post script"
+}
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "supply '$vdd' is not a positive number"
+}
+set threshold [expr {$vdd / 2.0}]
+set table [read_table $reads_path]
+set pattern [read_pattern $pattern_path]
+set times [column $table time]
+
+# columns present: dout0 and up, in order
+set outputs {}
+while {[dict exists $table "v(dout[llength $outputs])"]} {
+    lappend outputs "v(dout[llength $outputs])"
+}
+if {$outputs eq {}} {
+    fail "the waveform has no v(dout0)"
+}
+
+set edges [rising_edges $times [column $table v(clk)] $threshold]
+set errors 0
+set reads 0
+foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+    if {[value_at $times [column $table v(rd)] $edge] < $threshold} continue
+    set address 0
+    foreach bit {0 1 2 3} {
+        if {[value_at $times [column $table v(a$bit)] $edge] >= $threshold} {
+            incr address [expr {1 << $bit}]
+        }
+    }
+    set expected [dict get $pattern $address]
+    set sample [expr {$next - $setup}]
+    set valid [expr {[value_at $times [column $table v(dvalid)] $sample] >= $threshold &&
+                     [value_at $times [column $table v(dvalid)] [expr {$next + $hold}]] >= $threshold}]
+    set got ""
+    set bad 0
+    foreach name $outputs bit [lrange {0 1 2 3 4 5 6 7} 0 [expr {[llength $outputs] - 1}]] {
+        set read [expr {[value_at $times [column $table $name] $sample] >= $threshold ? 1 : 0}]
+        set got "$read$got"
+        if {!$valid || $read != [string index $expected [expr {7 - $bit}]]} {
+            incr bad
+        }
+    }
+    set want [string range $expected [expr {8 - [llength $outputs]}] end]
+    puts [format "read word %2d at %.2f ns: %s expected %s%s" $address [expr {$edge * 1e9}] $got $want \
+              [expr {$valid ? ($bad ? " wrong" : "") : " without dvalid"}]]
+    incr errors $bad
+    incr reads
+}
+if {$reads == 0} {
+    fail "no read was started (no rising clk edge with rd high and a later edge)"
+}
+puts "reads = $reads"
+puts "errors = $errors"

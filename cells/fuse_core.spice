@@ -1,0 +1,46 @@
+.subckt fuse_core iref en rd clk a0 a1 a2 a3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid vdd vss
+
+* bias and timing
+xbias iref en vclamp vcasp pbias nbias vdd vss bias_gen
+xtimer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel sae dvalid vdd vss read_timer
+
+* decode and wordline drivers
+xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
+xwl0 wlb0 wl0 vdd vss wl_driver
+xwl1 wlb1 wl1 vdd vss wl_driver
+xwl2 wlb2 wl2 vdd vss wl_driver
+xwl3 wlb3 wl3 vdd vss wl_driver
+xwl4 wlb4 wl4 vdd vss wl_driver
+xwl5 wlb5 wl5 vdd vss wl_driver
+xwl6 wlb6 wl6 vdd vss wl_driver
+xwl7 wlb7 wl7 vdd vss wl_driver
+xwl8 wlb8 wl8 vdd vss wl_driver
+xwl9 wlb9 wl9 vdd vss wl_driver
+xwl10 wlb10 wl10 vdd vss wl_driver
+xwl11 wlb11 wl11 vdd vss wl_driver
+xwl12 wlb12 wl12 vdd vss wl_driver
+xwl13 wlb13 wl13 vdd vss wl_driver
+xwl14 wlb14 wl14 vdd vss wl_driver
+xwl15 wlb15 wl15 vdd vss wl_driver
+xwr wrb wr vdd vss wl_driver
+
+* columns
+xcolumn0 bl0 wr rel sae vclamp vcasp pbias nbias en dout0 done0 vdd vss sense_channel
+xcolumn1 bl1 wr rel sae vclamp vcasp pbias nbias en dout1 done1 vdd vss sense_channel
+xcolumn2 bl2 wr rel sae vclamp vcasp pbias nbias en dout2 done2 vdd vss sense_channel
+xcolumn3 bl3 wr rel sae vclamp vcasp pbias nbias en dout3 done3 vdd vss sense_channel
+xcolumn4 bl4 wr rel sae vclamp vcasp pbias nbias en dout4 done4 vdd vss sense_channel
+xcolumn5 bl5 wr rel sae vclamp vcasp pbias nbias en dout5 done5 vdd vss sense_channel
+xcolumn6 bl6 wr rel sae vclamp vcasp pbias nbias en dout6 done6 vdd vss sense_channel
+xcolumn7 bl7 wr rel sae vclamp vcasp pbias nbias en dout7 done7 vdd vss sense_channel
+
+* wire estimates for the nets that run across all eight columns
+cwire_wr wr vss 60f
+cwire_rel rel vss 50f
+cwire_sae sae vss 50f
+cwire_vclamp vclamp vss 50f
+cwire_vcasp vcasp vss 50f
+cwire_pbias pbias vss 50f
+cwire_nbias nbias vss 50f
+cwire_en en vss 50f
+.ends fuse_core
