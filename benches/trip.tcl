@@ -1,0 +1,118 @@
+set root [pwd]
+source [file join $root benches trip_finder.tcl]
+
+proc fail {text} {
+    puts stderr "trip: $text"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        fail "$name is not set, so the bench has no models or cells to simulate"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set channel_cell [file join $root cells sense_channel.spice]
+cd $env(SIGNOFF_DIR)
+
+set deck [format {* trip resistance, one column and one cell under a resistance search
+.include "%s"
+.include "%s"
+.include "%s"
+.param rfuse=2000
+
+* supplies and reference current
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias vbias 0 3.3
+iiref vbias iref 10u
+
+* controls through a source impedance, en and rd high from the operating point
+vclk clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 24.5n 50n)
+ven en_src 0 {vdd}
+vrd rd_src 0 {vdd}
+rclk clk_src clk 100
+ren en_src en 100
+rrd rd_src rd 100
+ra0 a0 vss 100
+ra1 a1 vss 100
+ra2 a2 vss 100
+ra3 a3 vss 100
+
+* bias, timing and decode; the other seven done inputs follow this column
+xbias iref en vclamp vcasp pbias nbias vdd vss bias_gen
+xtimer clk en rd done done done done done done done done nbias ck wlen rel sae dvalid vdd vss read_timer
+xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
+xwl0 wlb0 wl0 vdd vss wl_driver
+xwr wrb wr vdd vss wl_driver
+
+* column under test
+xchannel bl wr rel sae vclamp vcasp pbias nbias en dout done vdd vss sense_channel
+
+* cell under test, a bench resistor in place of the strip and the select device of fuse_bit
+vcell bl cell 0
+rfuse cell fuse {rfuse}
+xselect fuse wl0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* bitline wire and the 15 unselected cells of the column
+cwire_bl bl vss 0.15p
+xoff1 bl vss vss fuse_bit
+xoff2 bl vss vss fuse_bit
+xoff3 bl vss vss fuse_bit
+xoff4 bl vss vss fuse_bit
+xoff5 bl vss vss fuse_bit
+xoff6 bl vss vss fuse_bit
+xoff7 bl vss vss fuse_bit
+xoff8 bl vss vss fuse_bit
+xoff9 bl vss vss fuse_bit
+xoff10 bl vss vss fuse_bit
+xoff11 bl vss vss fuse_bit
+xoff12 bl vss vss fuse_bit
+xoff13 bl vss vss fuse_bit
+xoff14 bl vss vss fuse_bit
+xoff15 bl vss vss fuse_bit
+
+* the seven other cells of the row on wl0, and the seven other replicas on wr
+cwire_wl wl0 vss 60f
+xrow1 vss wl0 vss fuse_bit
+xrow2 vss wl0 vss fuse_bit
+xrow3 vss wl0 vss fuse_bit
+xrow4 vss wl0 vss fuse_bit
+xrow5 vss wl0 vss fuse_bit
+xrow6 vss wl0 vss fuse_bit
+xrow7 vss wl0 vss fuse_bit
+cwire_wr wr vss 60f
+xrefload1 vss wr vss ref_branch
+xrefload2 vss wr vss ref_branch
+xrefload3 vss wr vss ref_branch
+xrefload4 vss wr vss ref_branch
+xrefload5 vss wr vss ref_branch
+xrefload6 vss wr vss ref_branch
+xrefload7 vss wr vss ref_branch
+
+* wires of the timing lines, and the sequencer inputs
+cwire_rel rel vss 50f
+cwire_sae sae vss 50f
+cdout dout vss 5f
+cdvalid dvalid vss 5f
+
+.save v(bl) v(sae) v(dvalid) v(dout) i(vcell)
+.end
+} $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $channel_cell]
+
+set stream [open trip.sp w]
+puts -nonewline $stream $deck
+close $stream
+file delete -force trip_session.log
+
+# The clock edge is at 2 ns and the read must end by the next edge at 52 ns,
+# so dvalid has to rise within the 50 ns transient.
+if {[catch {trip::find trip.sp vdd $vdd step 0.1e-9 stop 50e-9 log trip_session.log} result]} {
+    fail $result
+}
+
+puts [format "500 ohm read %.3f V, 5000 ohm read %.3f V, dvalid at %.2f ns" \
+    [dict get $result intact_dout] [dict get $result blown_dout] [expr {[dict get $result valid_s] * 1e9}]]
+puts [format "trip at %.1f ohm of fuse with %.1f ohm of select device" [dict get $result rfuse] [dict get $result select_ohm]]
+puts "reads_ok = [dict get $result reads_ok]"
+puts [format "trip_ohm = %.2f" [dict get $result trip_ohm]]

@@ -1,0 +1,70 @@
+Design review
+=============
+
+The plan of pistil-fuse was reviewed before design work by reading it against the specification. Each finding
+below was worked through as a concrete case. The table keeps the failing case, its severity, the fix built into the
+circuits, and the bench or run that covers it. A second reading of the plan added the cases R1 to R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A wordline falls on an intact cell while the shunt still carries about 205 uA. ga recovers slowly, the
+       bitline charges toward vdd within 1 to 2 ns, and the next fuse sees up to about 0.8 V (ss, 1.60 V, -40 C,
+       20 MHz).
+     - high
+     - ga is held at vdd between reads by a PMOS switch in fvf_clamp (gate rel). read_timer drops rel as soon as
+       every latch is done and drops wlen a few ns later, so the cell drains the bitline before its wordline falls.
+     - column bench, row fuse_voltage, at every corner and at -40 C and 125 C
+   * - DR2
+     - With IB1 at 5 uA and about 1.5 pF on ga, the clamp loop needs about 30 ns to settle to 1%, against a 12 ns
+       budget.
+     - high
+     - IB1 is 20 uA and the bleed 30 uA per clamp.
+     - access bench (row access_time), trip bench (row trip_spread)
+   * - DR3
+     - A free-running clock in power-down draws more than the 5 uA limit in the sequencer's flops.
+     - high
+     - read_timer gates the core's clock with en through a latch, so nothing inside fuse_core toggles in
+       power-down. The sequencer's own clock gate is not built yet.
+     - supply bench with the clock at 20 MHz through power-down (row powerdown_current); the sequencer is pending
+   * - DR4
+     - The rows cause 220 to 310 CPU minutes of simulation, over the 30-minute target on 8 cores.
+     - medium
+     - The trip search bisects on a logarithmic scale from 1 to 4 kohm in 8 steps in one ngspice session, and
+       fails when the read does not change across that range.
+     - CI log: wall time of the sign-off run and CPU time of each bench
+   * - DR5
+     - A 10 kohm vclamp replica resistor puts the bitline at 0.05 V, which halves every leg current.
+     - medium
+     - The replica resistor in bias_gen is 0.10 V / IB1, 5 kohm at 20 uA.
+     - mirror bench prints vbl at every corner
+   * - DR6
+     - The shunt drain sits one cascode VSG above vcasp, which falls with current, so at the trip current the
+       output cascode is left 0.03 to 0.16 V and the copy error near the top of the swing is far above 1%.
+     - high
+     - vcasp comes from a replica of the shunt and its cascode at the trip current, so ds sits near VDD-0.25 V
+       there.
+     - mirror bench at the trip current over the sense-node swing (row copy_error)
+   * - DR7
+     - A sense node at 0.50 V gives an NMOS-input latch less gate drive than its threshold at ss, -40 C, so the
+       latch takes hundreds of ns.
+     - medium
+     - The sense-node loads put the reference node at least 0.25 V above the input pair's threshold at the trip
+       current at every corner.
+     - access bench at ss, -40 C (row access_time), trip bench (row read_margin)
+   * - DR8
+     - In power-down the bench keeps forcing 10 uA into iref. With the diode input opened, the pin charges above vdd
+       and the current flows into vdd, hiding leakage and starting every mirror far above its current at the next
+       wake.
+     - high
+     - An NMOS switch in bias_gen shorts iref to vss while en is low. Every bench wakes the macro with the bias
+       nodes at 0 V.
+     - supply bench prints the iref pin voltage in power-down (row powerdown_current); array bench wakes from
+       power-down (rows pattern_typical and pattern_low_supply)
