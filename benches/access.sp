@@ -44,16 +44,25 @@ cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 cdvalid dvalid 0 5f
 
-* reads start at the 8th and 9th rising clock edges (355 ns and 405 ns)
-.meas tran access_first trig v(clk) val={vdd/2} rise=8 targ v(dvalid) val={vdd/2} rise=1
-.meas tran access_second trig v(clk) val={vdd/2} rise=9 targ v(dvalid) val={vdd/2} rise=2
-.meas tran access_ns param='max(access_first, access_second) * 1e9'
+* half supply, for the measure thresholds
+vhalf half 0 {vdd/2}
+rhalf half 0 1meg
 
 .control
-save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(half) v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 tran 0.1n 600n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+
+* reads start at the 8th and 9th rising clock edges (355 ns and 405 ns)
+let threshold = v(half)[0]
+meas tran access_first trig v(clk) val=$&threshold rise=8 targ v(dvalid) val=$&threshold rise=1
+meas tran access_second trig v(clk) val=$&threshold rise=9 targ v(dvalid) val=$&threshold rise=2
+let access_ns = access_first * 1e9
+if access_second > access_first
+  let access_ns = access_second * 1e9
+end
+print access_ns
 .endc
 .end

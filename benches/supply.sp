@@ -44,19 +44,21 @@ cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 cdvalid dvalid 0 5f
 
-* reads at 355, 405, 455 and 505 ns; the mean over two whole read cycles
-.meas tran idd_read avg i(vdd) from=405n to=505n
-.meas tran idd_read_ma param='-idd_read * 1e3'
-* power-down from 582 ns, measured once the macro has settled
-.meas tran idd_pd avg i(vdd) from=900n to=1000n
-.meas tran idd_pd_ua param='-idd_pd * 1e6'
-.meas tran iref_pd_v avg v(iref) from=900n to=1000n
-
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(iref) i(vdd)
 tran 0.1n 1000n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+
+* reads at 355, 405, 455 and 505 ns; the mean over two whole read cycles
+meas tran idd_read avg i(vdd) from=405n to=505n
+let idd_read_ma = -idd_read * 1e3
+print idd_read_ma
+* power-down from 582 ns, measured once the macro has settled
+meas tran idd_pd avg i(vdd) from=900n to=1000n
+let idd_pd_ua = -idd_pd * 1e6
+print idd_pd_ua
+meas tran iref_pd_v avg v(iref) from=900n to=1000n
 .endc
 .end

@@ -136,7 +136,7 @@ XAD2 done4 done5 done6 done7 doneh vdd vss read_timer_nand4
 XAD3 donel doneh alldone vdd vss read_timer_nor2
 
 * read end, from all done or from the time-out
-* a read whose done never arrives is ended by the time-out ramp about 9 ns after sae, with dvalid left low, so the next edge with rd high starts from the idle state
+* a read whose done never arrives is ended by the time-out ramp about 11 ns after sae at tt, with dvalid left low, so the next edge with rd high starts from the idle state
 XRT sae timeout nbias vdd vss read_timer_ramp side=6
 XE1 alldone timeout ending endingq vdd vss read_timer_nor3
 XE2 runb endingq ending vdd vss read_timer_nor2
