@@ -19,8 +19,8 @@ test: all
 
 # typical read of the whole array, each word against the pattern
 read: all
-	$(SIGNOFF) sim $(CONFIG) array --corner tt
-	@grep -h "^read word\|^errors\|^reads" build/signoff/pistil_fuse.sim.array/spec/array/tt/post.log
+	$(SIGNOFF) sim $(CONFIG) array --corner tt --at vdd=1.8 --at temp=27
+	@cat build/signoff/pistil_fuse.sim.array/spec/array/*/post.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

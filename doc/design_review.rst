@@ -68,3 +68,27 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
        nodes at 0 V.
      - supply bench prints the iref pin voltage in power-down (row powerdown_current); array bench wakes from
        power-down (rows pattern_typical and pattern_low_supply)
+   * - R1
+     - No mismatch run used the real sense strobe. With the trip bench supplying its own late sae, a timer that
+       fires before the reference leg has settled passes every row, and on silicon latch offset and timer spread
+       act on unsettled sense nodes.
+     - high
+     - The trip bench runs bias_gen, read_timer, row_decoder and two wl_driver as transistors around the column,
+       so mismatch acts on the strobe too. The sae delay is set from the settling of the sense nodes, which is
+       limited by the slew of ga from vdd (about 2 pF), not from the 12 ns of the first budget.
+     - trip bench (rows read_margin and trip_spread, 40 samples at ss, -40 C and 125 C); access bench
+   * - R2
+     - A user read from power-down presents read_en with addr = 5 for one cycle and then addr = 9. If the sequencer
+       lets row_decoder register the address only after the four wake cycles, word 9 comes back flagged valid.
+     - high
+     - Not built yet. The sequencer must capture addr with the accepted read_en and hold it at the core until the
+       read completes, and its bench must include a one-cycle request whose address then changes.
+     - pending (sequencer)
+   * - R3
+     - The end of dvalid was undefined. If dvalid falls a fixed delay after the read, a sequencer clocked at 5 MHz
+       samples it after it has fallen and autoload waits forever.
+     - high
+     - read_timer holds dvalid until a short hold time after the next rising clock edge, and the latches hold dout
+       until the next read's strobe, so a sequencer samples both at its next edge at any clock rate up to 20 MHz.
+     - read checker of the array, column and access benches (dvalid sampled before and after the next edge);
+       slow-clock bench at 5 MHz (row slow_clock_read); the slow-clock autoload run waits for the sequencer
