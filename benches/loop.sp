@@ -45,9 +45,8 @@ xcell15 bl 0 0 fuse_bit
 cbl bl 0 0.15p
 
 * sense-node load as in the sense channel, latch input
-xload sn loadreturn 0 sky130_fd_pr__res_high_po w=0.69 l=133.9
-xreturn loadreturn en 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xlatch sn other sae dout done vdd 0 sense_latch
+xload sn 0 0 sky130_fd_pr__res_high_po w=0.69 l=133.9
+xlatch sn other sae en dout done vdd 0 sense_latch
 vother other 0 1
 
 * the sense node is held at its dc value through a large inductor, so the ac load stays the real one

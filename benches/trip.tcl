@@ -12,6 +12,14 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     }
 }
 set vdd $env(SIGNOFF_VDD)
+
+# ngspice ignores an initial condition on a node that does not exist
+set stream [open $env(SIGNOFF_NETLIST)]
+set netlist [read $stream]
+close $stream
+if {![regexp -nocase -line {^x\S*(\s+\S+)*\s+run(\s|$)} $netlist]} {
+    fail "read_timer has no node run, so the deck cannot start the timer idle"
+}
 set channel_cell [file join $root cells sense_channel.spice]
 cd $env(SIGNOFF_DIR)
 
@@ -20,6 +28,10 @@ set deck [format {* trip resistance, one column and one cell under a resistance 
 .include "%s"
 .include "%s"
 .param rfuse=2000
+
+* start idle; the operating point of the timer's read flop is otherwise either state, a nodeset does not hold it
+* after a reset, and a read left running at the first clock edge swallows that edge
+.ic v(xtimer.run)=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}

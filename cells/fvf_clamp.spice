@@ -15,11 +15,10 @@ XM4 ga rel vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 
 * shunt cascode
 * three units, as in the vcasp replica at 60 uA; LVT because a standard pfet needs 1.3 V gate drive at ss, -40 C
-XM5 ds vcasp xc vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
-XM6 ds vcasp xc vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
-XM7 ds vcasp xc vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
-* standard device in series with the LVT shunt path, off in power-down; 20 um keeps its drop near 10 mV at 230 uA
-XM8 xc en x vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* drains straight on x: a switch between them and x would hold a node near vdd in power-down and dump it onto the bitline at wake
+XM5 ds vcasp x vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+XM6 ds vcasp x vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+XM7 ds vcasp x vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
 
 * bleed sink
 * runs in triode at the 0.1 V bitline, W/L 8 for 30 uA there at nbias; 8 um2 because every gate on nbias slows the wake

@@ -1,4 +1,4 @@
-.subckt sense_latch inp inn sae dout done vdd vss
+.subckt sense_latch inp inn sae en dout done vdd vss
 
 * strongarm
 * tail at minimum length for a fast start, 4 um so that the pair, not the tail, limits the current
@@ -22,25 +22,35 @@ XM9 xb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM10 da sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XM11 db sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
-* sr latch, set by xa low
-* minimum logic sizes, each output drives one gate and a short wire
-XM12 dout xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM13 dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM14 dout xa set vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM15 set doutb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM16 doutb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM17 doutb dout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM18 doutb xb reset vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM19 reset dout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* sr latch, set by ya and reset by yb, cleared while en is low
+* driven from ya and yb rather than xa and xb: gates of a held latch on xa and xb load the two sides unequally and made the decision favour the last one by 4.4 mV
+* clear; hvt, since it stands off against a low doutb whenever dout is 1
+XM12 doutb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* 3 um stacks so that dout settles before done rises at every corner
+XM13 doutb ya hold vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* hvt since it stands off against vdd in power-down
+XM14 hold dout vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* set path, 3 um for the same reason as XM13
+XM15 doutb en clear vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XM16 clear ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* holding device, minimum logic size
+XM17 clear dout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* dout pull-up stack, 3 um as XM13; XM19 stands off against vdd in power-down, so 0.2 um long rather than 0.15 (1 nA/um against 0.2 uA/um at ff and 125 C)
+XM18 dout yb output vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XM19 output doutb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* reset, one device where the set path has two in series, so 2 um is enough
+XM34 dout yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* holding device, minimum logic size
+XM35 dout doutb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * completion detect
-* weak pull-up, so that ya and yb rise only once their output is well below mid-supply
-XM20 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* weak pull-up, so that ya and yb rise only once their output is below about 0.75 V; 0.2 um long, since ya and yb rest low in power-down
+XM20 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM21 ya xa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM22 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XM22 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM23 yb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * and-or-invert of (ya, xb) and (yb, xa), low only when the outputs are complementary
-* pull-up at twice the logic width because two devices stand in series
+* pull-up at twice the logic width because two devices stand in series; both its ends rest at vdd in power-down
 XM24 pullup ya vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM25 pullup xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM26 doneb yb pullup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -49,7 +59,7 @@ XM28 doneb ya leftn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XM29 leftn xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM30 doneb yb rightn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM31 rightn xa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* output inverter sized for the timer's done tree and its wire
-XM32 done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* output inverter for the timer's done tree and its wire; hvt since done rests low in power-down, 4 um to make up its drive
+XM32 done doneb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM33 done doneb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends sense_latch
