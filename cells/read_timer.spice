@@ -80,9 +80,9 @@ XTSF sf s1 ckb ck vdd vss read_timer_pass
 .ends read_timer_flop
 
 * the delay is side squared times 2 fF/um2, times the swing to the detector trip, over 10 uA
-.subckt read_timer_ramp start trip nbias vdd vss side=8
+.subckt read_timer_ramp start trip nbias vdd vss side=8 pre=1
 XSB start startb vdd vss read_timer_inv
-XPRE ramp start vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ restores the largest ramp within 3 ns between events
+XPRE ramp start vdd vdd sky130_fd_pr__pfet_01v8_hvt w={pre} l=0.18 ad={0.29*pre} as={0.29*pre} pd={2*(pre+0.29)} ps={2*(pre+0.29)} nf=1 $ width set per instance, so that its ramp is restored within 2 ns between events at ss, 1.60 V, -40 C
 XSW ramp start sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small drop at 10 uA, keeps the mirror off between events
 XMIR sink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the bias reference device, 10 uA
 XC ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ side set per instance for its delay
@@ -111,8 +111,14 @@ XCG2 enlatched clk ckb vdd vss read_timer_nand2
 XCKO ckb ck vdd vss read_timer_buffer
 
 * read start
-XRR fin enb runrstb vdd vss read_timer_nor2
-XRRI runrstb runrst vdd vss read_timer_inv
+* a fall of en drops rel at once but resets the read only after this rc, so the wordline falls after ga is back at vdd; the ramps cannot time it, since nbias collapses with en
+XODR enb offslow vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, with the capacitor about 3 ns to mid-supply at every corner
+XODC offslow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, with the resistor about 3 ns to mid-supply at every corner
+XOD1 offslow offd1 vdd vss read_timer_inv
+XOD2 offd1 offd2 vdd vss read_timer_inv
+XOFF enb offd2 offb vdd vss read_timer_nand2
+XRR finb offb runrst vdd vss read_timer_nand2
+XRRI runrst runrstb vdd vss read_timer_inv
 XRUN rd ck runrst runrstb run vdd vss read_timer_flop
 XRUNB run runb vdd vss read_timer_inv
 
@@ -121,12 +127,13 @@ XD1 run rund1 vdd vss read_timer_slow
 XD2 rund1 rund vdd vss read_timer_slow
 XWN run rund wlenb vdd vss read_timer_nand2
 XWO wlenb wlen vdd vss read_timer_buffer
-XLN run rund endingb relb vdd vss read_timer_nand3
+XLN run rund endingb ent relb vdd vss read_timer_nand4
 XLO2 relb rel vdd vss read_timer_buffer
 
 * sense enable from the bias-tracking ramp
-* side 7 puts sae about 14 ns after wlen at tt, and the delay scales with side squared
-XRS wlen saetrip nbias vdd vss read_timer_ramp side=7
+* side 8 puts sae about 24 ns after wlen at ss, 1.60 V, -40 C with all eight columns reading; the delay scales with side squared
+* pre 3 restores the ramp after a read that the time-out ends only 4 ns before the next one starts
+XRS wlen saetrip nbias vdd vss read_timer_ramp side=8 pre=3
 XSN saetrip wlen saeb vdd vss read_timer_nand2
 XSO saeb sae vdd vss read_timer_buffer
 
@@ -136,15 +143,14 @@ XAD2 done4 done5 done6 done7 doneh vdd vss read_timer_nand4
 XAD3 donel doneh alldone vdd vss read_timer_nor2
 
 * read end, from all done or from the time-out
-* a read whose done never arrives is ended by the time-out ramp about 11 ns after sae at tt, with dvalid left low, so the next edge with rd high starts from the idle state
-XRT sae timeout nbias vdd vss read_timer_ramp side=6
+* a read whose done never arrives is ended by the time-out ramp about 16.5 ns after sae at ss, 1.60 V, -40 C, with dvalid left low, so the next edge with rd high starts from the idle state; the wordline is then down about 1.5 ns before the next edge at 20 MHz, which leaves only about 3.5 ns after the decision of a first read after a long idle there
+XRT sae timeout nbias vdd vss read_timer_ramp side=7.1 pre=3
 XE1 alldone timeout ending endingq vdd vss read_timer_nor3
 XE2 runb endingq ending vdd vss read_timer_nor2
 XE3 ending endingb vdd vss read_timer_inv
 * wordline and sae fall about 3 ns after rel, once ga is back at vdd
 XRF ending endtrip nbias vdd vss read_timer_ramp side=2.7
 XFN ending endtrip finb vdd vss read_timer_nand2
-XFO finb fin vdd vss read_timer_inv
 
 * data valid, cleared a hold time after the next clock edge
 XRH ck holdtrip nbias vdd vss read_timer_ramp side=2

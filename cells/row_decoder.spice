@@ -52,23 +52,24 @@ XTSF sf s1 ckb ck vdd vss row_decoder_pass
 
 * clock, reset and load
 XCKB ck ckb vdd vss row_decoder_buffer
-XENB en enb vdd vss row_decoder_inv
-XENT enb ent vdd vss row_decoder_inv
+* the address is held until wlen is low, so a fall of en in a read cannot switch the row under a raised wordline
+XRST en wlen reset vdd vss row_decoder_nor2
+XRSTB reset resetb vdd vss row_decoder_inv
 XRDB rd rdb vdd vss row_decoder_inv
 
 * address registers with hold
 XH0A a0 d0 rd rdb vdd vss row_decoder_pass
 XH0Q q0 d0 rdb rd vdd vss row_decoder_pass
-XR0 d0 ck ckb enb ent q0 vdd vss row_decoder_flop
+XR0 d0 ck ckb reset resetb q0 vdd vss row_decoder_flop
 XH1A a1 d1 rd rdb vdd vss row_decoder_pass
 XH1Q q1 d1 rdb rd vdd vss row_decoder_pass
-XR1 d1 ck ckb enb ent q1 vdd vss row_decoder_flop
+XR1 d1 ck ckb reset resetb q1 vdd vss row_decoder_flop
 XH2A a2 d2 rd rdb vdd vss row_decoder_pass
 XH2Q q2 d2 rdb rd vdd vss row_decoder_pass
-XR2 d2 ck ckb enb ent q2 vdd vss row_decoder_flop
+XR2 d2 ck ckb reset resetb q2 vdd vss row_decoder_flop
 XH3A a3 d3 rd rdb vdd vss row_decoder_pass
 XH3Q q3 d3 rdb rd vdd vss row_decoder_pass
-XR3 d3 ck ckb enb ent q3 vdd vss row_decoder_flop
+XR3 d3 ck ckb reset resetb q3 vdd vss row_decoder_flop
 XQ0 q0 q0b vdd vss row_decoder_inv
 XQ1 q1 q1b vdd vss row_decoder_inv
 XQ2 q2 q2b vdd vss row_decoder_inv
