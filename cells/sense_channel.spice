@@ -29,6 +29,12 @@ XM2 supplyref enb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 
 XM3 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM4 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
+* copy-drain equalizers
+* between reads nothing drives the copy drain, so after a wake it sits far below ds and the boost amplifier rails cg;
+* the switch holds cd at ds until rel rises, so the first read starts from the state of every later one
+XM5 dsfuse rel cdfuse vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM6 dsref rel cdref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
 * latch
 xlatch snr snf sae en dout done vdd vss sense_latch
 .ends sense_channel
