@@ -15,12 +15,12 @@ vsae sae 0 0
 iref vdd iref 10u
 
 * bias and sense path, clamp loop broken at ga and boost loop at cg
-xbias iref en vclamp vcasp pbias nbias vdd 0 bias_gen
-xclamp bl gaclamp ds vclamp vcasp pbias nbias rel en vdd 0 fvf_clamp
+xbias iref en vclamp vcasp vlim pbias nbias vdd 0 bias_gen
+xclamp bl gaclamp ds vclamp vcasp vlim pbias nbias rel 0 en vdd 0 fvf_clamp
 vinjectga gamirror gaclamp dc 0 ac 0
 iinjectga 0 gamirror dc 0 ac 0
 xmirror gamirror ds cd cgmirror sn vdd 0 boost_mirror
-xamp ds cd cgamp nbias en vdd 0 boost_amp
+xamp ds cd cgamp nbias rel en vdd 0 boost_amp
 vinjectcg cgmirror cgamp dc 0 ac 0
 iinjectcg 0 cgmirror dc 0 ac 0
 

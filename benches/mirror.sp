@@ -12,10 +12,10 @@ rrel relin rel 1k
 iref vdd iref 10u
 
 * bias and sense path
-xbias iref en vclamp vcasp pbias nbias vdd 0 bias_gen
-xclamp bl ga ds vclamp vcasp pbias nbias rel en vdd 0 fvf_clamp
+xbias iref en vclamp vcasp vlim pbias nbias vdd 0 bias_gen
+xclamp bl ga ds vclamp vcasp vlim pbias nbias rel 0 en vdd 0 fvf_clamp
 xmirror ga ds cd cg sn vddm 0 boost_mirror
-xamp ds cd cg nbias en vdd 0 boost_amp
+xamp ds cd cg nbias rel en vdd 0 boost_amp
 
 * cell at the trip resistance, bitline wire
 rcell bl cell 2000

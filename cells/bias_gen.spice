@@ -1,4 +1,4 @@
-.subckt bias_gen iref en vclamp vcasp pbias nbias vdd vss
+.subckt bias_gen iref en vclamp vcasp vlim pbias nbias vdd vss
 
 * nbias reference
 * W=2 L=1 diode, the size at which nbias is defined
@@ -44,11 +44,22 @@ XM25 vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XM26 vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM27 vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
+* vlim replica
+* standard switch at the top, so the LVT stack draws nothing in power-down
+XM34 replicatop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* ten shunt units at one nbias unit, 1 uA each, so the preslew stops where the shunt carries about 16 uA, below the 30 uA of a blown cell
+XM30 shuntlevel shuntlevel replicatop vdd sky130_fd_pr__pfet_01v8_lvt w=67.5 l=2 ad=19.575 as=19.575 pd=136.08 ps=136.08 nf=1
+* one preslew device with its well on its source, so vlim sits one preslew gate drive below the shunt level
+XM31 vlim vlim shuntlevel shuntlevel sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* one nbias unit, 10 uA; at ss and -40 C vlim sits near 0.1 V and this device leaves saturation, which only lowers the stop level's current
+XM32 vlim nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
 * power-down
 * minimum devices, each only holds a bias node at a rail
 XM11 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM12 vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM13 vclamp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM33 vlim enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM14 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM15 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 .ends bias_gen

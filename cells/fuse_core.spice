@@ -1,8 +1,8 @@
 .subckt fuse_core iref en rd clk a0 a1 a2 a3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid vdd vss
 
 * bias and timing
-xbias iref en vclamp vcasp pbias nbias vdd vss bias_gen
-xtimer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel sae dvalid vdd vss read_timer
+xbias iref en vclamp vcasp vlim pbias nbias vdd vss bias_gen
+xtimer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel kick sae dvalid vdd vss read_timer
 
 * decode and wordline drivers
 xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
@@ -25,21 +25,23 @@ xwl15 wlb15 wl15 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
 * columns
-xcolumn0 bl0 wr rel sae vclamp vcasp pbias nbias en dout0 done0 vdd vss sense_channel
-xcolumn1 bl1 wr rel sae vclamp vcasp pbias nbias en dout1 done1 vdd vss sense_channel
-xcolumn2 bl2 wr rel sae vclamp vcasp pbias nbias en dout2 done2 vdd vss sense_channel
-xcolumn3 bl3 wr rel sae vclamp vcasp pbias nbias en dout3 done3 vdd vss sense_channel
-xcolumn4 bl4 wr rel sae vclamp vcasp pbias nbias en dout4 done4 vdd vss sense_channel
-xcolumn5 bl5 wr rel sae vclamp vcasp pbias nbias en dout5 done5 vdd vss sense_channel
-xcolumn6 bl6 wr rel sae vclamp vcasp pbias nbias en dout6 done6 vdd vss sense_channel
-xcolumn7 bl7 wr rel sae vclamp vcasp pbias nbias en dout7 done7 vdd vss sense_channel
+xcolumn0 bl0 wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 done0 vdd vss sense_channel
+xcolumn1 bl1 wr rel kick sae vclamp vcasp vlim pbias nbias en dout1 done1 vdd vss sense_channel
+xcolumn2 bl2 wr rel kick sae vclamp vcasp vlim pbias nbias en dout2 done2 vdd vss sense_channel
+xcolumn3 bl3 wr rel kick sae vclamp vcasp vlim pbias nbias en dout3 done3 vdd vss sense_channel
+xcolumn4 bl4 wr rel kick sae vclamp vcasp vlim pbias nbias en dout4 done4 vdd vss sense_channel
+xcolumn5 bl5 wr rel kick sae vclamp vcasp vlim pbias nbias en dout5 done5 vdd vss sense_channel
+xcolumn6 bl6 wr rel kick sae vclamp vcasp vlim pbias nbias en dout6 done6 vdd vss sense_channel
+xcolumn7 bl7 wr rel kick sae vclamp vcasp vlim pbias nbias en dout7 done7 vdd vss sense_channel
 
 * wire estimates for the nets that run across all eight columns
 cwire_wr wr vss 60f
 cwire_rel rel vss 50f
+cwire_kick kick vss 50f
 cwire_sae sae vss 50f
 cwire_vclamp vclamp vss 50f
 cwire_vcasp vcasp vss 50f
+cwire_vlim vlim vss 50f
 cwire_pbias pbias vss 50f
 cwire_nbias nbias vss 50f
 cwire_en en vss 50f

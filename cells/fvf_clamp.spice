@@ -1,4 +1,4 @@
-.subckt fvf_clamp x ga ds vclamp vcasp pbias nbias rel en vdd vss
+.subckt fvf_clamp x ga ds vclamp vcasp vlim pbias nbias rel kick en vdd vss
 
 * clamp device
 * 12 um2 for the clamp pair's share of the trip spread; W/L 48 for gm at ib1, which speeds the clamp loop and keeps x from dipping while ga slews
@@ -30,4 +30,11 @@ XM10 x enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * minimum inverter, it drives one gate
 XM11 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM12 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+* ga preslew
+* pulls ga from vdd to the shunt level of vlim within a few ns at the start of a read, while kick is high; the clamp
+* loop alone would slew its 2 pF with only the cell, bleed and ib1 difference, about 20 ns for a blown cell at ss
+* LVT with its well on ga, as the replica in bias_gen, so body effect cancels
+XM13 ga vlim preslew ga sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* standard device, so the preslew path is open between reads and in power-down
+XM14 preslew kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 .ends fvf_clamp

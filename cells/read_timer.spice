@@ -93,7 +93,7 @@ XB1 detect tripb vdd vss read_timer_inv
 XB2 tripb trip vdd vss read_timer_inv
 .ends read_timer_ramp
 
-.subckt read_timer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel sae dvalid vdd vss
+.subckt read_timer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel kick sae dvalid vdd vss
 
 * enables
 XENB en enb vdd vss read_timer_inv
@@ -129,6 +129,13 @@ XWN run rund wlenb vdd vss read_timer_nand2
 XWO wlenb wlen vdd vss read_timer_buffer
 XLN run rund endingb ent relb vdd vss read_timer_nand4
 XLO2 relb rel vdd vss read_timer_buffer
+
+* ga preslew window
+* side 4.3 keeps kick high about 7 ns after rel at ss, 1.60 V, -40 C, long enough for ga to reach the shunt level and short of sae
+XRK rel kicktrip nbias vdd vss read_timer_ramp side=4.3 pre=2
+XKI kicktrip kicktripb vdd vss read_timer_inv
+XKN rel kicktripb kickb vdd vss read_timer_nand2
+XKO kickb kick vdd vss read_timer_buffer
 
 * sense enable from the bias-tracking ramp
 * side 8 puts sae about 24 ns after wlen at ss, 1.60 V, -40 C with all eight columns reading; the delay scales with side squared

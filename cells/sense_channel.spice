@@ -1,16 +1,16 @@
-.subckt sense_channel bl wr rel sae vclamp vcasp pbias nbias en dout done vdd vss
+.subckt sense_channel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout done vdd vss
 
 * the bitline wire, about 0.15 pF, is an estimate placed with the array in its benches, not here
 
 * fuse side
-xclampfuse bl gafuse dsfuse vclamp vcasp pbias nbias rel en vdd vss fvf_clamp
+xclampfuse bl gafuse dsfuse vclamp vcasp vlim pbias nbias rel kick en vdd vss fvf_clamp
 xmirrorfuse gafuse dsfuse cdfuse cgfuse snf supplyfuse vss boost_mirror
-xampfuse dsfuse cdfuse cgfuse nbias en vdd vss boost_amp
+xampfuse dsfuse cdfuse cgfuse nbias rel en vdd vss boost_amp
 
 * reference side
-xclampref rl garef dsref vclamp vcasp pbias nbias rel en vdd vss fvf_clamp
+xclampref rl garef dsref vclamp vcasp vlim pbias nbias rel kick en vdd vss fvf_clamp
 xmirrorref garef dsref cdref cgref snr supplyref vss boost_mirror
-xampref dsref cdref cgref nbias en vdd vss boost_amp
+xampref dsref cdref cgref nbias rel en vdd vss boost_amp
 xreference rl wr vss ref_branch
 * stands in for the bitline wire and the 16 select junctions, so both legs settle alike
 XC1 rl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -28,12 +28,6 @@ XM2 supplyref enb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 
 * drives the 0.2 pF of the two switch gates within a few ns
 XM3 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM4 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-
-* copy-drain equalizers
-* between reads nothing drives the copy drain, so after a wake it sits far below ds and the boost amplifier rails cg;
-* the switch holds cd at ds until rel rises, so the first read starts from the state of every later one
-XM5 dsfuse rel cdfuse vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM6 dsref rel cdref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * latch
 xlatch snr snf sae en dout done vdd vss sense_latch
