@@ -17,8 +17,10 @@ set vdd $env(SIGNOFF_VDD)
 set stream [open $env(SIGNOFF_NETLIST)]
 set netlist [read $stream]
 close $stream
-if {![regexp -nocase -line {^x\S*(\s+\S+)*\s+run(\s|$)} $netlist]} {
-    fail "read_timer has no node run, so the deck cannot start the timer idle"
+foreach node {run valid} {
+    if {![regexp -nocase -line "^x\\S*(\\s+\\S+)*\\s+${node}(\\s|\$)" $netlist]} {
+        fail "read_timer has no node $node, so the deck cannot start the timer idle"
+    }
 }
 set channel_cell [file join $root cells sense_channel.spice]
 cd $env(SIGNOFF_DIR)
@@ -29,9 +31,10 @@ set deck [format {* trip resistance, one column and one cell under a resistance 
 .include "%s"
 .param rfuse=2000
 
-* start idle; the operating point of the timer's read flop is otherwise either state, a nodeset does not hold it
-* after a reset, and a read left running at the first clock edge swallows that edge
-.ic v(xtimer.run)=0
+* start idle, as after a wake; the operating points of the timer's read flop and valid latch are otherwise either
+* state, a nodeset does not hold them after a reset, a read left running at the first clock edge swallows that edge,
+* and a valid latch that resolves at the edge gives a dvalid rise with no read behind it
+.ic v(xtimer.run)=0 v(xtimer.valid)=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}

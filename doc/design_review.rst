@@ -74,8 +74,11 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
        act on unsettled sense nodes.
      - high
      - The trip bench runs bias_gen, read_timer, row_decoder and two wl_driver as transistors around the column,
-       so mismatch acts on the strobe too. The sae delay is set from the settling of the sense nodes, which is
-       limited by the slew of ga from vdd (about 2 pF), not from the 12 ns of the first budget.
+       so mismatch acts on the strobe too. The settling was limited by the slew of ga from vdd (about 2 pF), so a
+       preslew device in each fvf_clamp, gated by kick from read_timer and stopped by vlim from a replica in
+       bias_gen, now takes ga to the shunt's level within about 5 ns. The sense nodes then settle about 5 ns before
+       sae at sf, 1.60 V, -40 C. boost_amp holds its idle state between reads, so the first read after a wake
+       settles like every other.
      - trip bench (rows read_margin and trip_spread, 40 samples at ss, -40 C and 125 C); access bench
    * - R2
      - A user read from power-down presents read_en with addr = 5 for one cycle and then addr = 9. If the sequencer
@@ -91,4 +94,5 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - read_timer holds dvalid until a short hold time after the next rising clock edge, and the latches hold dout
        until the next read's strobe, so a sequencer samples both at its next edge at any clock rate up to 20 MHz.
      - read checker of the array, column and access benches (dvalid sampled before and after the next edge);
-       slow-clock bench at 5 MHz (row slow_clock_read); the slow-clock autoload run waits for the sequencer
+       slow-clock bench at 5 MHz at tt and at ss, 1.60 V, -40 C (row slow_clock_read); the slow-clock autoload
+       run waits for the sequencer

@@ -14,26 +14,106 @@ compares the two sense nodes. An intact fuse (about 400 ohm) reads 0 and a blown
 ## Block diagram
 
 ```
- clk rd en addr[3:0]                                      iref (10 uA in)
+ clk rd en a[3:0]                                          iref (10 uA in)
     |                                                         |
-    |        +------------+ ck, wlen       +-------------+ +----------+ vclamp vcasp pbias nbias
-    +------->| read_timer |--------------->| row_decoder | | bias_gen |---------------------------+
-    |        |            |<-- done[7:0]   | 17 x        | +----------+                           |
-    |        +------------+                | wl_driver   |                                        |
-    |          | rel sae dvalid            +-------------+                                        |
-    |          |                              | wl[15:0]   | wr                                   |
-    |          |                     +--------------+      |   8 x sense_channel                  |
-    |          |                     | 16 x 8       |      |  +---------------------------------+ |
-    |          |                     | fuse_bit     |--bl--+->| fvf_clamp -> boost_mirror -> snf |<+
-    |          +-------------------->| array        |      +->| fvf_clamp -> boost_mirror -> snr |
-    |                                +--------------+         |   (ref_branch on rl)  boost_amp |
-    |                                                         |   sense_latch(snr, snf)         |--> dout[j], done[j]
-    |                                                         +---------------------------------+
+    v                                                         v
+ +------------+  ck wlen   +-------------+               +----------+
+ | read_timer |----------->| row_decoder |               | bias_gen |  vclamp vcasp vlim pbias nbias
+ |            |            | 17 wl_driver|               +----------+-------------------------------+
+ +------------+            +-------------+                                                          |
+   |  ^   rel kick sae        | wl[15:0]     | wr                                                   |
+   |  |   |                   v              |                                                      |
+   |  |   |            +--------------+      |    8 x sense_channel                                 |
+   |  |   |            | 16 x 8       |      |   +------------------------------------------------+ |
+   |  |   |            | fuse_bit     |--bl--+-->| fvf_clamp -> boost_mirror (+ boost_amp) -> snf |<+
+   |  |   |            | array        |      +-->| ref_branch, fvf_clamp -> boost_mirror -> snr   |
+   |  |   |            +--------------+          | sense_latch(snr, snf)                          |--> dout[7:0]
+   |  |   +------------------------------------->|                                                |
+   |  +---- done[7:0] ---------------------------+------------------------------------------------+
+   v
+ dvalid
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists, since no layout is drawn yet. The figures of the trip rows come
+from `signoff sim signoff/pistil_fuse.toml trip --corner ss` (40 mismatch samples at each temperature), the others from
+the whole `signoff run signoff/pistil_fuse.toml`, both on the design as committed with this table. A corner named
+with a temperature is that corner's process and supply at the temperature that the row asks for.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| pattern_typical, bits misread | 0 | 0 | tt, 1.80 V, 27 C | met |
+| pattern_low_supply, bits misread | 0 | 0 | all five corners at 1.60 V, -40 C and 125 C | met |
+| fuse_voltage | 0.25 V | 0.162 V | ss, 1.60 V, 125 C | met |
+| powerdown_current | 5 uA | 2.24 uA | ff, 1.98 V, 125 C | met for the macro; the sequencer is not built yet |
+| read_current | 5 mA | 1.57 mA | tt, 1.80 V, 27 C | met |
+| copy_error | 1% | 0.314% | ff, 1.60 V, 125 C | met |
+| read_margin | 1 | 1 in all 80 samples | ss, 1.60 V, -40 C and 125 C, 40 samples each | met |
+| trip_spread, sigma/mean | 0.0833 | 0.0556 (0.0391 at -40 C) | ss, 1.60 V, 125 C, 40 samples | met |
+| trip_spread_stretch, sigma/mean | 0.05 | 0.0556 | ss, 1.60 V, 125 C, 40 samples | missed (stretch), met at -40 C |
+| access_time | 40 ns | 26.6 ns | ss, 1.60 V, -40 C | met |
+| access_time_stretch | 20 ns | 26.6 ns | ss, 1.60 V, -40 C | missed (stretch) |
+| fvf_stability, phase margin | 45 deg | 71.1 deg | ss, 1.60 V, -40 C | met |
+| boost_stability, phase margin | 45 deg | 65.7 deg | fs, 1.60 V, -40 C | met |
+| model_agreement | 10% | none | | pending, the model is not built yet |
+| sequencer_bench, failures | 0 | none | | pending, the sequencer is not built yet |
+| sequencer_reset, unknown outputs | 0 | none | | pending, the sequencer is not built yet |
+| flow_violations | 0 | none | | pending, the flow script is not built yet |
+| slack_slow | 0 ns | none | | pending, the flow script is not built yet |
+| slack_fast | 0 ns | none | | pending, the flow script is not built yet |
+| slow_clock_read, bits misread at 5 MHz (the project's own row) | 0 | 0 | tt, 1.80 V, 27 C and ss, 1.60 V, -40 C | met |
+
+The mean trip resistance, select device included, is 2219 ohm at -40 C and 2444 ohm at 125 C (ss, 1.60 V). The
+access time is 21.3 ns at tt and -40 C and 18.1 ns at ff and -40 C. The stretch limit of 20 ns is met at ff at both
+temperatures and at tt and fs at 125 C, and missed at the other six points, by up to 6.6 ns at ss, 1.60 V, -40 C.
+
+## Ports of fuse_core
+
+| Port | Direction | Function |
+|---|---|---|
+| iref | in | 10 uA reference current into the macro, shorted to vss while en is low |
+| en | in | power enable; low stops the clock inside the macro, turns every bias branch off and pulls the bitlines to vss |
+| rd | in | read request, sampled at the rising clock edge |
+| clk | in | clock, 20 MHz at most |
+| a0 to a3 | in | word address, registered at the rising clock edge that starts a read |
+| dout0 to dout7 | out | read data, 0 for an intact fuse and 1 for a blown fuse |
+| dvalid | out | high once all eight latches have decided |
+| bl0 to bl7, wl0 to wl15 | inout | bitlines and wordlines to the fuse array |
+| vdd, vss | supply | 1.60 V to 1.98 V |
+
+## Read sequence
+
+With en low every bias branch, clamp and booster is off, iref is shorted to vss, the bitlines are held at vss, the
+wordlines are low, the latches are reset and the clock is stopped inside the macro. After en rises the bias settles
+within 200 ns, four cycles of the fastest clock.
+
+Between reads ga of every clamp is held at vdd, so the shunt is off and the clamp device alone holds the bitline
+below 0.10 V. In boost_amp the copy drain is tied to ds and cg to the amplifier's mirror node, so every read starts
+from the same state.
+
+A read starts at a rising clock edge with rd high. The address is registered, and after the decode has settled wlen
+rises, so one wordline and the reference select gates rise together. rel releases ga, and for about 7 ns at ss,
+1.60 V, -40 C kick lets the preslew device pull ga down to the level at which the shunt carries about 16 uA. The clamp
+loop then takes over the cell current. sae fires from a ramp biased from iref, so that its delay tracks the sense
+path. When every latch reports done, dvalid rises, rel falls and pulls ga back to vdd while the wordline is still
+high, and about 3 ns later the wordline and sae fall. If a latch has not decided when a second ramp runs out, the read
+is ended the same way with dvalid low. dout and dvalid hold until a hold time after the next rising clock edge, so a
+sequencer that samples at that edge sees them at any clock up to 20 MHz.
+
+## Changes from the plan
+
+| Block | Change | Reason |
+|---|---|---|
+| boost_mirror, boost_amp | The boost amplifier is a cell of its own (ds cd cg nbias rel en), and boost_mirror holds the shunt, the copy and the output cascode (ga ds cd cg out) | each loop then crosses a cell port, where the loop bench breaks it |
+| boost_amp | Port rel added; between reads it ties the copy drain to ds and cg to the mirror node | otherwise the pair's offset sends cg to a rail in idle, and the first read after a wake is late in one leg |
+| fvf_clamp | The shunt device is in boost_mirror, its cascode in fvf_clamp; ports vlim and kick added for the ga preslew | the shunt and its copy are one matched group; the preslew removes most of the ga slew from vdd |
+| bias_gen | Port vlim added, from ten shunt units at 10 uA in series with one preslew device. vcasp comes from three units of the shunt cascode at 60 uA above a 4.17 kohm resistor that stands in for the shunt at the trip current | the preslew stops above a blown cell's ga; ds sits 0.26 V to 0.29 V below vdd at the trip current |
+| read_timer | Ports nbias (its ramps are biased from iref), ck (the gated clock for the decoder) and kick (the preslew window) added | the delays track the sense path |
+| sense_channel | Ports kick and vlim added; a standard pfet switch (W=64 um) in the supply of each boost_mirror | the LVT mirror paths leak in power-down |
+| row_decoder | Ports ck, rd and en added, and wrb for the reference select driver | the address register needs the gated clock, and the reference gates follow the wordline timing |
+| sense_latch | Port en added | it resets the latch in power-down |
+| fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
 
 ## Running it
 
@@ -54,3 +134,21 @@ make test
 The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl and the SKY130 kit under
 `$PDK_ROOT`. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until every part
 of the specification is built, its last line is `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
+
+## Simulation time
+
+CPU time of each bench in the whole sign-off run behind the table above, from the logs of that run
+(`tclsh scripts/bench_times.tcl build/signoff/pistil_fuse`), on 8 cores. The run took 33 min 24 s of wall time and
+244 CPU minutes. One of its 80 trip samples stopped early on an error of the bench's start state, which has since been
+fixed, so the trip bench takes slightly longer now. CI prints both times for its own run.
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| array | 11 | 102 min |
+| trip | 80 | 49 min |
+| access | 10 | 31 min |
+| supply | 5 | 28 min |
+| column | 10 | 28 min |
+| slowclock | 2 | 8 min |
+| loop | 5 | 6 s |
+| mirror | 5 | 7 s |
