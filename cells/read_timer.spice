@@ -150,7 +150,7 @@ XAD2 done4 done5 done6 done7 doneh vdd vss read_timer_nand4
 XAD3 donel doneh alldone vdd vss read_timer_nor2
 
 * read end, from all done or from the time-out
-* a read whose done never arrives is ended by the time-out ramp about 16.5 ns after sae at ss, 1.60 V, -40 C, with dvalid left low, so the next edge with rd high starts from the idle state; the wordline is then down about 1.5 ns before the next edge at 20 MHz, which leaves only about 3.5 ns after the decision of a first read after a long idle there
+* a read whose done never arrives is ended by the time-out ramp about 16.5 ns after sae at ss, 1.60 V, -40 C, with dvalid left low, so the next edge with rd high starts from the idle state
 XRT sae timeout nbias vdd vss read_timer_ramp side=7.1 pre=3
 XE1 alldone timeout ending endingq vdd vss read_timer_nor3
 XE2 runb endingq ending vdd vss read_timer_nor2

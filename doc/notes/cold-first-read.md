@@ -13,12 +13,12 @@ equal, so the next read does not show it. Clamping cg to vcasp while rel is low 
 drives cg up again as soon as it sees the two drains apart.
 
 A first fix tied the copy drain to ds between reads with a pfet in sense_channel. Without mismatch it brought the
-first read at ss, 1.60 V, -40 C down to 30.6 ns in the access bench. Under mismatch it failed: with equal inputs the
+first read at ss, 1.60 V, -40 C down to 30.6 ns in the access bench (signoff sim, schematic). Under mismatch it failed: with equal inputs the
 amplifier's output is set by the pair's offset alone, so cg idled near one rail or the other at random. In the trip
-bench at tt, 1.60 V, -40 C, 8 of 40 samples read a 1 kohm cell as blown, because the fuse leg's cg sat at 1.34 V and
+bench at tt, 1.60 V, -40 C (signoff sim, schematic), 8 of 40 samples read a 1 kohm cell as blown, because the fuse leg's cg sat at 1.34 V and
 its reference leg's at 0.53 V, and the fuse leg's copy was still off when sae fired.
 
 boost_amp now holds both nodes between reads. While rel is low one LVT pfet ties the copy drain to ds and another
 ties cg to the mirror node, so the two load devices carry the tail current as diodes and cg sits one load VSG below
-vdd (0.83 V at tt, 1.60 V, -40 C) whatever the offset. Both switches are off in a read, where the loop holds the
+vdd (0.83 V at tt, 1.60 V, -40 C, in a rerun of one of those samples' decks) whatever the offset. Both switches are off in a read, where the loop holds the
 drains equal and cg is near the mirror node, so they carry no current there.
