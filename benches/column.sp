@@ -49,7 +49,8 @@ xwl15 wlb15 wl15 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
 * the column under test, and the seven other reference replicas on wr
-xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 dout_done vdd vss sense_channel
+xswitch en vddmf vddmr vdd vss supply_switch
+xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 dout_done vddmf vddmr snf snr vss vdd vss sense_channel
 xcolumn bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss fuse_column
 xrefload1 vss wr vss ref_branch
 xrefload2 vss wr vss ref_branch

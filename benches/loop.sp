@@ -19,7 +19,7 @@ xbias iref en vclamp vcasp vlim pbias nbias vdd 0 bias_gen
 xclamp bl gaclamp ds vclamp vcasp vlim pbias nbias rel 0 en vdd 0 fvf_clamp
 vinjectga gamirror gaclamp dc 0 ac 0
 iinjectga 0 gamirror dc 0 ac 0
-xmirror gamirror ds cd cgmirror sn vdd 0 boost_mirror
+xmirror gamirror ds cd cgmirror sn vdd vdd boost_mirror
 xamp ds cd cgamp nbias rel en vdd 0 boost_amp
 vinjectcg cgmirror cgamp dc 0 ac 0
 iinjectcg 0 cgmirror dc 0 ac 0

@@ -62,7 +62,8 @@ xwl0 wlb0 wl0 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
 * column under test
-xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout done vdd vss sense_channel
+xswitch en vddmf vddmr vdd vss supply_switch
+xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vss vdd vss sense_channel
 
 * cell under test, a bench resistor in place of the strip and the select device of fuse_bit
 vcell bl cell 0

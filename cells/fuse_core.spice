@@ -24,15 +24,23 @@ xwl14 wlb14 wl14 vdd vss wl_driver
 xwl15 wlb15 wl15 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
-* columns
-xcolumn0 bl0 wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 done0 vdd vss sense_channel
-xcolumn1 bl1 wr rel kick sae vclamp vcasp vlim pbias nbias en dout1 done1 vdd vss sense_channel
-xcolumn2 bl2 wr rel kick sae vclamp vcasp vlim pbias nbias en dout2 done2 vdd vss sense_channel
-xcolumn3 bl3 wr rel kick sae vclamp vcasp vlim pbias nbias en dout3 done3 vdd vss sense_channel
-xcolumn4 bl4 wr rel kick sae vclamp vcasp vlim pbias nbias en dout4 done4 vdd vss sense_channel
-xcolumn5 bl5 wr rel kick sae vclamp vcasp vlim pbias nbias en dout5 done5 vdd vss sense_channel
-xcolumn6 bl6 wr rel kick sae vclamp vcasp vlim pbias nbias en dout6 done6 vdd vss sense_channel
-xcolumn7 bl7 wr rel kick sae vclamp vcasp vlim pbias nbias en dout7 done7 vdd vss sense_channel
+* columns and their mirror supply switches
+xswitch0 en vddmf0 vddmr0 vdd vss supply_switch
+xswitch1 en vddmf1 vddmr1 vdd vss supply_switch
+xswitch2 en vddmf2 vddmr2 vdd vss supply_switch
+xswitch3 en vddmf3 vddmr3 vdd vss supply_switch
+xswitch4 en vddmf4 vddmr4 vdd vss supply_switch
+xswitch5 en vddmf5 vddmr5 vdd vss supply_switch
+xswitch6 en vddmf6 vddmr6 vdd vss supply_switch
+xswitch7 en vddmf7 vddmr7 vdd vss supply_switch
+xcolumn0 bl0 wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 done0 vddmf0 vddmr0 snf0 snr0 vss vdd vss sense_channel
+xcolumn1 bl1 wr rel kick sae vclamp vcasp vlim pbias nbias en dout1 done1 vddmf1 vddmr1 snf1 snr1 vss vdd vss sense_channel
+xcolumn2 bl2 wr rel kick sae vclamp vcasp vlim pbias nbias en dout2 done2 vddmf2 vddmr2 snf2 snr2 vss vdd vss sense_channel
+xcolumn3 bl3 wr rel kick sae vclamp vcasp vlim pbias nbias en dout3 done3 vddmf3 vddmr3 snf3 snr3 vss vdd vss sense_channel
+xcolumn4 bl4 wr rel kick sae vclamp vcasp vlim pbias nbias en dout4 done4 vddmf4 vddmr4 snf4 snr4 vss vdd vss sense_channel
+xcolumn5 bl5 wr rel kick sae vclamp vcasp vlim pbias nbias en dout5 done5 vddmf5 vddmr5 snf5 snr5 vss vdd vss sense_channel
+xcolumn6 bl6 wr rel kick sae vclamp vcasp vlim pbias nbias en dout6 done6 vddmf6 vddmr6 snf6 snr6 vss vdd vss sense_channel
+xcolumn7 bl7 wr rel kick sae vclamp vcasp vlim pbias nbias en dout7 done7 vddmf7 vddmr7 snf7 snr7 vss vdd vss sense_channel
 
 * wire estimates for the nets that run across all eight columns
 cwire_wr wr vss 60f
