@@ -12,24 +12,34 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     }
 }
 set vdd $env(SIGNOFF_VDD)
+set largest [expr {[info exists env(TRIP_LARGEST)] ? $env(TRIP_LARGEST) : ""}]
 
-# ngspice ignores an initial condition on a node that does not exist
+# the blocks beside the channel come from the sign-off netlist where it lists them, and otherwise from their schematics
 set stream [open $env(SIGNOFF_NETLIST)]
 set netlist [read $stream]
 close $stream
+set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+foreach cell {bias_gen read_timer row_decoder wl_driver fuse_bit ref_branch supply_switch sense_channel} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
+        set path [file join $root cells $cell.spice]
+        lappend includes $path
+        set stream [open $path]
+        append netlist \n [read $stream]
+        close $stream
+    }
+}
+
+# ngspice ignores an initial condition on a node that does not exist
 foreach node {run valid} {
     if {![regexp -nocase -line "^x\\S*(\\s+\\S+)*\\s+${node}(\\s|\$)" $netlist]} {
         fail "read_timer has no node $node, so the deck cannot start the timer idle"
     }
 }
-set channel_cell [file join $root cells sense_channel.spice]
 cd $env(SIGNOFF_DIR)
 
 set deck [format {* trip resistance, one column and one cell under a resistance search
-.include "%s"
-.include "%s"
-.include "%s"
-.param rfuse=2000
+%s
+.param rfuse=2000 wake=0
 
 * start idle, as after a wake; the operating points of the timer's read flop and valid latch are otherwise either
 * state, a nodeset does not hold them after a reset, a read left running at the first clock edge swallows that edge,
@@ -42,10 +52,12 @@ vss vss 0 0
 vbias vbias 0 3.3
 iiref vbias iref 10u
 
-* controls through a source impedance, en and rd high from the operating point
+* controls through a source impedance; with wake=0 en and rd are high from the operating point and the read starts
+* at the 2 ns edge, and with wake=1 the macro starts powered down, en rises at 2 ns and the read starts at the
+* fifth edge, t_wake later
 vclk clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 {vdd}
-vrd rd_src 0 {vdd}
+ven en_src 0 pwl(0 {vdd*(1-wake)} 1.5n {vdd*(1-wake)} 2n {vdd})
+vrd rd_src 0 pwl(0 {vdd*(1-wake)} 160n {vdd*(1-wake)} 160.5n {vdd})
 rclk clk_src clk 100
 ren en_src en 100
 rrd rd_src rd 100
@@ -115,21 +127,25 @@ cdvalid dvalid vss 5f
 
 .save v(bl) v(sae) v(dvalid) v(dout) i(vcell)
 .end
-} $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $channel_cell]
+} [join [lmap path $includes {string cat ".include \"$path\""}] \n]]
 
 set stream [open trip.sp w]
 puts -nonewline $stream $deck
 close $stream
 file delete -force trip_session.log
 
-# The clock edge is at 2 ns and the read must end by the next edge at 52 ns,
-# so dvalid has to rise within the 50 ns transient.
-if {[catch {trip::find trip.sp vdd $vdd step 0.1e-9 stop 50e-9 log trip_session.log} result]} {
+# The 500 ohm and 5 kohm reads are the first read after a wake, as at power-up, and the search reads start idle.
+# Each read must end by the edge after its own, so dvalid has to rise within 50 ns of the read edge.
+set timing [list step 0.1e-9 largest $largest stop 50e-9 margin_stop 252e-9 margin_params {wake 1} search_params {wake 0}]
+set search [expr {[lindex $argv 0] ne "margin"}]
+if {[catch {trip::[expr {$search ? "find" : "check"}] trip.sp vdd $vdd {*}$timing log trip_session.log} result]} {
     fail $result
 }
 
-puts [format "500 ohm read %.3f V, 5000 ohm read %.3f V, dvalid at %.2f ns" \
+puts [format "500 ohm read %.3f V, 5000 ohm read %.3f V, dvalid of the 500 ohm read at %.2f ns" \
     [dict get $result intact_dout] [dict get $result blown_dout] [expr {[dict get $result valid_s] * 1e9}]]
-puts [format "trip at %.1f ohm of fuse with %.1f ohm of select device" [dict get $result rfuse] [dict get $result select_ohm]]
 puts "reads_ok = [dict get $result reads_ok]"
-puts [format "trip_ohm = %.2f" [dict get $result trip_ohm]]
+if {$search} {
+    puts [format "trip at %.1f ohm of fuse with %.1f ohm of select device" [dict get $result rfuse] [dict get $result select_ohm]]
+    puts [format "trip_ohm = %.2f" [dict get $result trip_ohm]]
+}

@@ -6,6 +6,7 @@ namespace eval trip {
     variable steps 8
     variable serial 0
     variable log ""
+    variable cut_stop ""
 }
 
 # simulator session
@@ -81,8 +82,13 @@ proc trip::value {lines name} {
 
 # one read
 
-proc trip::transient {channel settings rfuse stop} {
-    command $channel [join [list "alterparam rfuse=$rfuse" reset "tran [dict get $settings step] $stop"] \n]
+proc trip::transient {channel settings params rfuse stop} {
+    set lines [lmap {name value} [dict merge $params [list rfuse $rfuse]] {string cat "alterparam $name=$value"}]
+    set tran "tran [dict get $settings step] $stop"
+    if {[dict get $settings largest] ne ""} {
+        append tran " 0 [dict get $settings largest]"
+    }
+    command $channel [join [list {*}$lines reset $tran] \n]
 }
 
 # A measure that finds no crossing is excused here, so that the caller can
@@ -98,21 +104,30 @@ proc trip::crossing {channel name expression} {
     return $time
 }
 
+# Only a dvalid rise after the strobe counts, since a timer that starts
+# part way through a read can raise dvalid with no decision behind it.
+proc trip::strobed_valid {channel half} {
+    set strobe [crossing $channel sae_s "when v(sae)=$half rise=1"]
+    if {$strobe eq ""} {
+        return ""
+    }
+    return [crossing $channel valid_s "when v(dvalid)=$half rise=1 td=$strobe"]
+}
+
 # The cell's current and bitline voltage are taken as sae rises, while the
 # wordline is high and the clamp loop still holds the bitline.
-proc trip::read_cell {channel settings rfuse} {
+proc trip::read_cell {channel settings params rfuse stop full_stop} {
     set half [expr {[dict get $settings vdd] / 2.0}]
     set hold [dict get $settings hold]
-    set stop [dict get $settings stop]
-    transient $channel $settings $rfuse $stop
-    set valid [crossing $channel valid_s "when v(dvalid)=$half rise=1"]
-    if {($valid eq "" || $valid + $hold >= $stop) && $stop < [dict get $settings full_stop]} {
-        set stop [dict get $settings full_stop]
-        transient $channel $settings $rfuse $stop
-        set valid [crossing $channel valid_s "when v(dvalid)=$half rise=1"]
+    transient $channel $settings $params $rfuse $stop
+    set valid [strobed_valid $channel $half]
+    if {($valid eq "" || $valid + $hold >= $stop) && $stop < $full_stop} {
+        set stop $full_stop
+        transient $channel $settings $params $rfuse $stop
+        set valid [strobed_valid $channel $half]
     }
     if {$valid eq ""} {
-        error "no value of valid_s at $rfuse ohm: dvalid never rose within $stop s"
+        error "no value of valid_s at $rfuse ohm: dvalid never rose after a rise of sae within $stop s"
     }
     if {$valid + $hold >= $stop} {
         error "dvalid rose at $valid s, too late to read dout before the transient ends at $stop s"
@@ -130,6 +145,20 @@ proc trip::read_cell {channel settings rfuse} {
     }
     set blown [expr {$dout > $half}]
     return [dict create rfuse $rfuse blown $blown dout $dout cell_ohm [expr {$bitline / $current}] valid $valid]
+}
+
+# The first search read runs over the whole window, and later ones stop a
+# little after its dvalid, which cuts each transient by about a third. A read
+# whose dvalid comes later is run again over the whole window.
+proc trip::search_read {channel settings rfuse} {
+    variable cut_stop
+    set stop [dict get $settings stop]
+    if {$cut_stop eq ""} {
+        set read [read_cell $channel $settings [dict get $settings search_params] $rfuse $stop $stop]
+        set cut_stop [expr {min($stop, 1.3 * [dict get $read valid] + 2e-9)}]
+        return $read
+    }
+    return [read_cell $channel $settings [dict get $settings search_params] $rfuse $cut_stop $stop]
 }
 
 # search
@@ -155,30 +184,52 @@ proc trip::bisect {reader from to steps} {
     return [dict create rfuse [expr {sqrt($low * $high)}] last $last]
 }
 
-proc trip::find {deck args} {
+proc trip::settings {arguments} {
+    set settings [dict merge {simulator {stdbuf -oL ngspice} vdd 1.8 step 20e-12 largest {} stop 60e-9 hold 0.5e-9 log {}
+        margin_params {} margin_stop {} search_params {}} $arguments]
+    if {[dict get $settings margin_stop] eq ""} {
+        dict set settings margin_stop [dict get $settings stop]
+    }
+    return $settings
+}
+
+# the read margin: 500 ohm must read intact and 5 kohm blown
+proc trip::margin {channel settings} {
     variable intact_ohm
     variable blown_ohm
+    set margin [list $channel $settings [dict get $settings margin_params]]
+    set window [list [dict get $settings margin_stop] [dict get $settings margin_stop]]
+    set intact [read_cell {*}$margin $intact_ohm {*}$window]
+    set blown [read_cell {*}$margin $blown_ohm {*}$window]
+    if {[dict get $intact blown] && ![dict get $blown blown]} {
+        error "the read is inverted: $intact_ohm ohm reads blown and $blown_ohm ohm reads intact"
+    }
+    set reads_ok [expr {![dict get $intact blown] && [dict get $blown blown]}]
+    return [dict create reads_ok $reads_ok intact_dout [dict get $intact dout] blown_dout [dict get $blown dout] \
+        valid_s [dict get $intact valid]]
+}
+
+# the read margin alone, for a bench that needs no trip resistance
+proc trip::check {deck args} {
+    set settings [settings $args]
+    set channel [open_session $deck [dict get $settings simulator] [dict get $settings log]]
+    set status [catch {margin $channel $settings} result options]
+    close_session $channel
+    return -options $options $result
+}
+
+proc trip::find {deck args} {
     variable search_low
     variable search_high
     variable steps
-    set settings [dict merge {simulator {stdbuf -oL ngspice} vdd 1.8 step 20e-12 stop 60e-9 hold 0.5e-9 log {}} $args]
-    dict set settings full_stop [dict get $settings stop]
+    variable cut_stop
+    set settings [settings $args]
+    set cut_stop ""
 
     set channel [open_session $deck [dict get $settings simulator] [dict get $settings log]]
     set status [catch {
-        set intact [read_cell $channel $settings $intact_ohm]
-
-        # Later reads stop a little after the first one's dvalid, which cuts
-        # each transient by about a third. A read whose dvalid comes later is
-        # run again over the whole window.
-        dict set settings stop [expr {min([dict get $settings full_stop], 1.3 * [dict get $intact valid] + 2e-9)}]
-        set blown [read_cell $channel $settings $blown_ohm]
-        if {[dict get $intact blown] && ![dict get $blown blown]} {
-            error "the read is inverted: $intact_ohm ohm reads blown and $blown_ohm ohm reads intact"
-        }
-        set reads_ok [expr {![dict get $intact blown] && [dict get $blown blown]}]
-
-        set search [bisect [list trip::read_cell $channel $settings] $search_low $search_high $steps]
+        set margin [margin $channel $settings]
+        set search [bisect [list trip::search_read $channel $settings] $search_low $search_high $steps]
         set last [dict get $search last]
         set select_ohm [expr {[dict get $last cell_ohm] - [dict get $last rfuse]}]
         set trip_ohm [expr {[dict get $search rfuse] + $select_ohm}]
@@ -187,6 +238,5 @@ proc trip::find {deck args} {
     if {$status} {
         return -options $options $message
     }
-    return [dict create reads_ok $reads_ok trip_ohm $trip_ohm rfuse [dict get $search rfuse] select_ohm $select_ohm \
-        intact_dout [dict get $intact dout] blown_dout [dict get $blown dout] valid_s [dict get $intact valid]]
+    return [dict merge $margin [dict create trip_ohm $trip_ohm rfuse [dict get $search rfuse] select_ohm $select_ohm]]
 }

@@ -46,6 +46,15 @@ proc refuses {deck pattern args} {
     }
 }
 
+proc refuses_check {deck pattern} {
+    if {![catch {trip::check $deck} message]} {
+        error "the margin check returned reads_ok [dict get $message reads_ok] instead of failing"
+    }
+    if {![regexp -nocase $pattern $message]} {
+        error "the margin check failed for another reason: $message"
+    }
+}
+
 proc expect_trip {rtrip} {
     global select_ohm
     set found [trip::find [standin $rtrip]]
@@ -79,10 +88,42 @@ check trip_select_resistance_counted {
 }
 
 check trip_late_valid_read_again {
-    set deck [standin 2000 blown_high {"pulse(0 {vdd} 15n" "pulse(0 {vdd} {rfuse > 600 ? 30e-9 : 15e-9}"}]
+    set deck [standin 2000 blown_high {"pulse(0 {vdd} 15n" "pulse(0 {vdd} {rfuse > 2000 ? 30e-9 : 15e-9}"}]
     set found [trip::find $deck]
     if {abs([dict get $found trip_ohm] / 2050.0 - 1) > 0.01} {
         error "trip_ohm [dict get $found trip_ohm] with dvalid later than in the first read"
+    }
+}
+
+# strobe and wake
+
+check trip_valid_without_strobe_refused {
+    refuses [standin 2000 blown_high {"pulse(0 {vdd} 10n" "pulse(0 0 10n"}] {after a rise of sae}
+}
+
+check trip_valid_before_strobe_ignored {
+    set early "pwl(0 0 3n 0 3.2n {vdd} 5n {vdd} 5.2n 0 15n 0 15.2n {vdd} 45n {vdd} 45.2n 0)"
+    set found [trip::find [standin 2000 blown_high [list "pulse(0 {vdd} 15n 0.2n 0.2n 30n)" $early]]]
+    if {abs([dict get $found valid_s] - 15.1e-9) > 0.1e-9} {
+        error "dvalid taken at [dict get $found valid_s] s, not at its rise after sae near 15.1 ns"
+    }
+    if {abs([dict get $found trip_ohm] / 2050.0 - 1) > 0.01} {
+        error "trip_ohm [dict get $found trip_ohm] with an early dvalid"
+    }
+}
+
+check trip_margin_reads_wake {
+    set edits {
+        "vdd=1.8" "vdd=1.8 wake=0"
+        "pulse(0 {vdd} 10n" "pulse(0 {vdd} {10e-9 + wake * 200e-9}"
+        "pulse(0 {vdd} 15n" "pulse(0 {vdd} {15e-9 + wake * 200e-9}"
+    }
+    set found [trip::find [standin 2000 blown_high $edits] margin_params {wake 1} margin_stop 300e-9 search_params {wake 0}]
+    if {abs([dict get $found valid_s] - 215.1e-9) > 0.2e-9} {
+        error "the intact read's dvalid at [dict get $found valid_s] s, not after the wake near 215.1 ns"
+    }
+    if {abs([dict get $found trip_ohm] / 2050.0 - 1) > 0.01} {
+        error "trip_ohm [dict get $found trip_ohm] with the margin reads after a wake"
     }
 }
 
@@ -93,6 +134,16 @@ check trip_blown_read_as_intact {
     if {[dict get $found reads_ok] != 0} {
         error "reads_ok is 1 although 5000 ohm reads intact"
     }
+}
+
+check trip_margin_alone {
+    if {[dict get [trip::check [standin 2000]] reads_ok] != 1} {
+        error "reads_ok is not 1 with the threshold at 2000 ohm"
+    }
+    if {[dict get [trip::check [standin 2000 blown_band]] reads_ok] != 0} {
+        error "reads_ok is 1 although 5000 ohm reads intact"
+    }
+    refuses_check [standin 2000 blown_low] {inverted}
 }
 
 check trip_outside_range_fails {
