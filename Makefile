@@ -2,9 +2,9 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists test read signoff clean
+.PHONY: all netlists layout test read signoff clean
 
-all: netlists
+all: netlists layout
 
 # the committed array netlist must be the one that its generator types out
 netlists: build/fuse_array.spice
@@ -14,7 +14,17 @@ build/fuse_array.spice: scripts/gen_array.tcl tests/cases/pattern.txt
 	mkdir -p build
 	$(TCLSH) scripts/gen_array.tcl tests/cases/pattern.txt $@
 
-test: all
+# the drawn sense channel, written to build/layout
+MAGIC ?= magic
+layout: build/layout/sense_channel.gds
+
+build/layout/sense_channel.gds: layout/sense_channel.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sense_channel.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
+test: netlists
 	$(TCLSH) tests/run.tcl
 
 # typical read of the whole array, each word against the pattern
