@@ -90,9 +90,144 @@ proc draw_legs {x y} {
     error "the legs are not drawn yet"
 }
 
+# tracks of the compare part: each channel has a y for each of its nets, and a track spans the drops
+# and risers that reach it
+proc channel {name y0 slots} {
+    set ::lanes($name) {}
+    foreach slot $slots {
+        foreach net $slot {
+            dict set ::lanes($name) $net $y0
+        }
+        set y0 [expr {$y0 + 0.8}]
+    }
+}
+
+proc lane {channel net} {
+    return [dict get $::lanes($channel) $net]
+}
+
+proc hook {point net channel} {
+    drop $point [lane $channel $net]
+    lappend ::reached($channel,$net) [lindex $point 0]
+}
+
+proc riser {net x from to} {
+    spine $x [lane $from $net] [lane $to $net]
+    lappend ::reached($from,$net) $x
+    lappend ::reached($to,$net) $x
+}
+
+# metal4 from a capacitor's plate at x y to its net's track
+proc strap {net channel x y} {
+    set lane [lane $channel $net]
+    rect m4 [expr {$x - 0.2}] [expr {min($lane, $y) - 0.2}] [expr {$x + 0.2}] [expr {max($lane, $y) + 0.2}]
+    via via3 $x $lane
+    lappend ::reached($channel,$net) $x
+}
+
+proc lay_tracks {} {
+    foreach key [array names ::reached] {
+        lassign [split $key ,] channel net
+        set xs $::reached($key)
+        if {[llength $xs] == 1} {
+            lappend xs [expr {$xs + 0.4}]
+        }
+        track [lane $channel $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    }
+}
+
+# end of one segment of a snake-free poly resistor, on its metal1 pad
+proc segment_end {name index side} {
+    lassign $::bbox($name) x0 y0 x1 y1
+    set width [dict get {res_high_po_0p69 0.69 res_high_po_2p85 2.85} $::model($name)]
+    set x [expr {$x0 + $width / 2 + $index * ($width + 0.48)}]
+    set y [expr {$side eq "top" ? $y1 - 1.08 : $y0 + 1.08}]
+    return [list $x $y strip]
+}
+
+# source or drain of a short transistor, moved out on metal1 to 0.6 um from the gate so that its drop
+# clears the gate's
+proc outer {name which} {
+    lassign [terminal $name $which] x y kind
+    lassign $::bbox($name) x0 y0 x1 y1
+    set to [expr {($x0 + $x1) / 2 + ($which eq "s" ? -0.6 : 0.6)}]
+    if {($which eq "s" && $x <= $to) || ($which eq "d" && $x >= $to)} {
+        return [list $x $y $kind]
+    }
+    rect m1 [expr {min($x, $to) - 0.13}] [expr {$y - 0.2}] [expr {max($x, $to) + 0.13}] [expr {$y + 0.2}]
+    return [list $to $y strip]
+}
+
+# transistor with both gate pads grown to metal1's minimum area, whether or not a drop lands there
+proc fet {name model x y args} {
+    device $name $model $x $y {*}$args
+    foreach pad {g gb} {
+        lassign [terminal $name $pad] px py
+        rect m1 [expr {$px - 0.2}] [expr {$py - 0.13}] [expr {$px + 0.2}] [expr {$py + 0.13}]
+    }
+}
+
 # latch, sense loads, trip resistor and select replica, bitline stand-in
 proc draw_compare {x y} {
-    error "the compare part is not drawn yet"
+    array unset ::reached
+    set row [expr {$y + 7.0}]
+    channel base [expr {$y + 0.6}] {vss links mid wr sae tail snf snr}
+    channel trip [expr {$row + 21.4}] {vss rl}
+    channel band [expr {$row + 71.7}] {vss vdd en rel nbias vload snf snr rl}
+
+    # sense loads ABBA between dummies; two segments each, since every segment adds its own end resistance
+    device loads res_high_po_0p69 [expr {$x + 0.6}] $row l 66.39 nx 6 snake 0 guard 0
+    foreach dummy {0 5} {
+        hook [segment_end loads $dummy bottom] vss base
+        hook [segment_end loads $dummy top] vss band
+    }
+    foreach {net first second} {snf 1 4 snr 2 3} {
+        hook [segment_end loads $first top] $net band
+        hook [segment_end loads $second top] vload band
+    }
+    lassign [segment_end loads 2 bottom] x2 y2
+    lassign [segment_end loads 3 bottom] x3
+    rect m1 $x2 [expr {$y2 - 0.4}] $x3 [expr {$y2 + 0.4}]
+    lassign [segment_end loads 1 bottom] x1
+    lassign [segment_end loads 4 bottom] x4
+    drop [segment_end loads 1 bottom] [lane base links]
+    drop [segment_end loads 4 bottom] [lane base links]
+    track [lane base links] [expr {$x1 - 0.2}] [expr {$x4 + 0.2}]
+
+    # trip resistor between dummies
+    device trip res_high_po_2p85 [expr {$x + 8.2}] $row l 16.3 nx 3 snake 0 guard 0
+    foreach dummy {0 2} {
+        hook [segment_end trip $dummy bottom] vss base
+        hook [segment_end trip $dummy top] vss trip
+    }
+    hook [segment_end trip 1 top] rl trip
+    hook [segment_end trip 1 bottom] mid base
+    riser vss [expr {$x + 18.0}] base trip
+
+    # bitline stand-in above it, top plate on rl
+    set cap [expr {$row + 23.6}]
+    device bitline cap_mim_m3_1 [expr {$x + 8.2}] $cap w 10 l 10
+    strap rl trip [expr {$x + 13.4}] [expr {$cap + 1.0}]
+    strap vss trip [expr {$x + 19.8}] [expr {$cap + 0.4}]
+
+    # select replica, four fingers
+    foreach finger {0 1 2 3} {
+        set name replica$finger
+        fet $name nfet_01v8 [expr {$x + 19.0 + 1.8 * $finger}] $row w 4 l 0.15 nf 1 guard 0
+        hook [outer $name s] vss base
+        hook [outer $name d] mid base
+        hook [terminal $name gb] wr base
+    }
+    hook [tap p [expr {$x + 26.6}] [expr {$row + 2.4}]] vss base
+
+    lay_tracks
+    track [lane base wr] $x [expr {$x + 80}]
+    track [lane base sae] $x [expr {$x + 80}]
+    foreach {net channel} {snf band snr band vload band vss base} {
+        pin $net m3 [lindex $::reached($channel,$net) 0] [lane $channel $net]
+    }
+    pin wr m3 [expr {$x + 0.5}] [lane base wr]
+    return [dict create top [expr {[lane band rl] + 1.0}] joins {}]
 }
 
 # metal2 stubs of both parts meet on one track per net between them
@@ -100,7 +235,7 @@ proc join_parts {below above} {
     set y [expr {[dict get $below top] + 1.0}]
     foreach net [lsort [dict keys [dict get $below joins]]] {
         set xs [concat [dict get $below joins $net] [dict get $above joins $net]]
-        track $y [expr {min([join $xs ,]) - 0.5}] [expr {max([join $xs ,]) + 0.5}]
+        track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
         foreach x [dict get $below joins $net] {
             drop [list $x [dict get $below top] m2] $y
         }
