@@ -167,12 +167,40 @@ proc fet {name model x y args} {
     }
 }
 
+# one terminal of a transistor to its net's track; a gate uses the pad that faces the channel
+proc attach {name which net channel} {
+    if {$which eq "g" && [lane $channel $net] < [lindex $::bbox($name) 1]} {
+        set which gb
+    }
+    if {$which in {s d}} {
+        hook [outer $name $which] $net $channel
+    } else {
+        hook [terminal $name $which] $net $channel
+    }
+}
+
+# one entry of a row table: a transistor with its terminals' nets and channels, or a tap
+proc place {name model x y size ends} {
+    if {$model eq "tap"} {
+        hook [tap $size [expr {$x + 0.6}] [expr {$y + 2.4}]] {*}$ends
+        return
+    }
+    fet $name $model $x $y {*}$size nf 1 guard 0
+    foreach {which net channel} $ends {
+        attach $name $which $net $channel
+    }
+}
+
 # latch, sense loads, trip resistor and select replica, bitline stand-in
 proc draw_compare {x y} {
     array unset ::reached
     set row [expr {$y + 7.0}]
     channel base [expr {$y + 0.6}] {vss links mid wr sae tail snf snr}
     channel trip [expr {$row + 21.4}] {vss rl}
+    channel lower [expr {$row + 5.8}] {da db xa xb ya yb {leftn rightn} doneb done clear doutb dout en}
+    channel upper [expr {$row + 16.2}] {da db xa xb ya yb doneb done doutb dout}
+    set prow [expr {$row + 24.2}]
+    channel rail [expr {$prow + 5.9}] {vdd sae en {hold output pullup}}
     channel band [expr {$row + 71.7}] {vss vdd en rel nbias vload snf snr rl}
 
     # sense loads ABBA between dummies; two segments each, since every segment adds its own end resistance
@@ -220,13 +248,92 @@ proc draw_compare {x y} {
     }
     hook [tap p [expr {$x + 26.6}] [expr {$row + 2.4}]] vss base
 
+    # strongarm latch; the input pair ABBA between dummies, everything else on the same 2 um pitch
+    set cursor [expr {$x + 28.5}]
+    foreach {name model size ends} {
+        XM1  nfet_01v8     {w 4 l 0.15} {s vss base d tail base g sae base}
+        XM21 nfet_01v8     {w 1 l 0.15} {s vss base d ya lower g xa lower}
+        XM4  nfet_01v8     {w 2 l 0.3}  {s da lower d xa lower g xb lower}
+        XD1  nfet_01v8_lvt {w 4 l 0.5}  {s vss base d vss base g vss base}
+        XM2a nfet_01v8_lvt {w 4 l 0.5}  {s tail base d da lower g snr base}
+        XM3a nfet_01v8_lvt {w 4 l 0.5}  {s tail base d db lower g snf base}
+        XM3b nfet_01v8_lvt {w 4 l 0.5}  {s tail base d db lower g snf base}
+        XM2b nfet_01v8_lvt {w 4 l 0.5}  {s tail base d da lower g snr base}
+        XD2  nfet_01v8_lvt {w 4 l 0.5}  {s vss base d vss base g vss base}
+        XM5  nfet_01v8     {w 2 l 0.3}  {s db lower d xb lower g xa lower}
+        XM23 nfet_01v8     {w 1 l 0.15} {s vss base d yb lower g xb lower}
+        XM29 nfet_01v8     {w 1 l 0.15} {s vss base d leftn lower g xb lower}
+        -    tap           p            {vss base}
+        XM28 nfet_01v8     {w 1 l 0.15} {s leftn lower d doneb lower g ya lower}
+        XM30 nfet_01v8     {w 1 l 0.15} {s rightn lower d doneb lower g yb lower}
+        XM31 nfet_01v8     {w 1 l 0.15} {s vss base d rightn lower g xa lower}
+        XM33 nfet_01v8     {w 1 l 0.15} {s vss base d done lower g doneb lower}
+        XM16 nfet_01v8     {w 3 l 0.15} {s vss base d clear lower g ya lower}
+        XM15 nfet_01v8     {w 3 l 0.15} {s clear lower d doutb lower g en lower}
+        XM17 nfet_01v8     {w 1 l 0.15} {s vss base d clear lower g dout lower}
+        XM34 nfet_01v8     {w 2 l 0.15} {s vss base d dout lower g yb lower}
+        XM35 nfet_01v8     {w 1 l 0.15} {s vss base d dout lower g doutb lower}
+        -    tap           p            {vss base}
+    } {
+        place latch$name $model $cursor $row $size $ends
+        set cursor [expr {$cursor + 2.0}]
+    }
+
+    set cursor [expr {$x + 25.5}]
+    set well [expr {$cursor - 0.2}]
+    foreach {name model size ends} {
+        -    tap           n            {vdd rail}
+        XM12 pfet_01v8_hvt {w 1 l 0.18} {s vdd rail d doutb upper g en rail}
+        XM13 pfet_01v8     {w 3 l 0.15} {s hold rail d doutb upper g ya upper}
+        XM14 pfet_01v8_hvt {w 3 l 0.18} {s vdd rail d hold rail g dout upper}
+        XM8  pfet_01v8     {w 1 l 0.15} {s vdd rail d xa upper g sae rail}
+        XM10 pfet_01v8     {w 0.5 l 0.15} {s vdd rail d da upper g sae rail}
+        XM20 pfet_01v8     {w 1 l 0.2}  {s vdd rail d ya upper g xa upper}
+        XM6  pfet_01v8     {w 2 l 0.3}  {s vdd rail d xa upper g xb upper}
+        XM7  pfet_01v8     {w 2 l 0.3}  {s vdd rail d xb upper g xa upper}
+        XM22 pfet_01v8     {w 1 l 0.2}  {s vdd rail d yb upper g xb upper}
+        XM11 pfet_01v8     {w 0.5 l 0.15} {s vdd rail d db upper g sae rail}
+        XM9  pfet_01v8     {w 1 l 0.15} {s vdd rail d xb upper g sae rail}
+        -    tap           n            {vdd rail}
+        XM19 pfet_01v8     {w 3 l 0.2}  {s vdd rail d output rail g doutb upper}
+        XM18 pfet_01v8     {w 3 l 0.15} {s output rail d dout upper g yb upper}
+        XM24 pfet_01v8     {w 2 l 0.15} {s vdd rail d pullup rail g ya upper}
+        XM25 pfet_01v8     {w 2 l 0.15} {s vdd rail d pullup rail g xb upper}
+        XM26 pfet_01v8     {w 2 l 0.15} {s pullup rail d doneb upper g yb upper}
+        XM27 pfet_01v8     {w 2 l 0.15} {s pullup rail d doneb upper g xa upper}
+        XM32 pfet_01v8_hvt {w 4 l 0.18} {s vdd rail d done upper g doneb upper}
+        -    tap           n            {vdd rail}
+    } {
+        place latch$name $model $cursor $prow $size $ends
+        set cursor [expr {$cursor + 2.0}]
+    }
+    rect nwell $well $prow [expr {$cursor - 0.8}] [expr {$prow + 5.0}]
+
+    foreach {net rx} {doutb 29.2 ya 31.0 da 33.8 xa 37.0 xb 44.6 db 46.2 yb 49.2 doneb 55.0 done 59.8 dout 65.6} {
+        riser $net [expr {$x + $rx}] lower upper
+    }
+    riser sae [expr {$x + 48.0}] base rail
+    riser en [expr {$x + 62.6}] rail lower
+    riser en [expr {$x + 28.0}] rail band
+    riser vdd [expr {$x + 71.0}] rail band
+    riser rl [expr {$x + 20.8}] trip band
+    foreach {net rx} {vss 21.6 snf 22.4 snr 23.2} {
+        riser $net [expr {$x + $rx}] base band
+    }
+
     lay_tracks
     track [lane base wr] $x [expr {$x + 80}]
     track [lane base sae] $x [expr {$x + 80}]
-    foreach {net channel} {snf band snr band vload band vss base} {
+    foreach net {vss vdd en rel nbias} {
+        track [lane band $net] $x [expr {$x + 80}]
+    }
+    foreach {net channel} {snf band snr band vload band vss base dout lower done lower} {
         pin $net m3 [lindex $::reached($channel,$net) 0] [lane $channel $net]
     }
     pin wr m3 [expr {$x + 0.5}] [lane base wr]
+    pin sae m3 [expr {$x + 0.5}] [lane base sae]
+    pin en m3 [expr {$x + 0.5}] [lane band en]
+    pin vdd m3 [expr {$x + 0.5}] [lane band vdd]
     return [dict create top [expr {[lane band rl] + 1.0}] joins {}]
 }
 
