@@ -191,6 +191,55 @@ proc place {name model x y size ends} {
     }
 }
 
+# one boost amplifier at x: its input pair ABBA between dummies on the row at nrow, the rest and its
+# compensation capacitor on the row at prow; side is f or r, naming its nets (dsf, tailf, ...)
+proc draw_amp {x side nrow prow} {
+    foreach net {ds cd cg tail mirror} {
+        set $net $net$side
+    }
+    set cursor $x
+    set index 0
+    foreach unit {D A B B A D} {
+        set ends [dict get [list \
+            D [list s vss alow d vss alow g vss alow] \
+            A [list s $tail alow d $mirror anmid g $ds alow] \
+            B [list s $tail alow d $cg anmid g $cd alow]] $unit]
+        place amp$side[incr index] nfet_01v8 $cursor $nrow {w 1 l 4} $ends
+        set cursor [expr {$cursor + 4.9}]
+    }
+    hook [tap p [expr {$x + 25.3}] [expr {$nrow - 4.7}]] vss alow
+
+    # the pfets on vdd share one n-well; XM7 and XM8 each sit on an island of their own body's
+    set cursor $x
+    foreach {name model size ends advance} [list \
+        XM5 nfet_01v8     {w 2 l 1}    [list s vss band d $tail apmid g nbias band]  2.1 \
+        -   tap           p            {vss band}                                    1.4 \
+        -   tap           n            {vdd band}                                    1.2 \
+        XM3 pfet_01v8_lvt {w 2 l 1}    [list s vdd band d $mirror apmid g $mirror apmid] 2.5 \
+        XM4 pfet_01v8_lvt {w 2 l 1}    [list s vdd band d $cg apmid g $mirror apmid] 2.4 \
+        XM6 pfet_01v8     {w 1 l 0.15} [list s vdd band d $cg apmid g en band]       2.4 \
+        XM7 pfet_01v8_lvt {w 1 l 0.35} [list s $ds apmid d $cd apmid g rel band]     1.29 \
+        -   tap           n            [list $ds apmid]                              2.51 \
+        XM8 pfet_01v8_lvt {w 1 l 0.35} [list s $cg apmid d $mirror apmid g rel band] 1.29 \
+        -   tap           n            [list $cg apmid]                              0 \
+    ] {
+        place amp$side$name $model $cursor $prow $size $ends
+        set cursor [expr {$cursor + $advance}]
+    }
+    foreach {from to} {3.5 10.69 12.0 14.49 15.8 18.29} {
+        rect nwell [expr {$x + $from}] $prow [expr {$x + $to}] [expr {$prow + 3.0}]
+    }
+
+    device amp${side}XC1 cap_mim_m3_1 [expr {$x + 19.3}] $prow w 7 l 7
+    strap $cg apmid [expr {$x + 23.0}] [expr {$prow + 1.0}]
+    strap vdd band [expr {$x + 27.9}] [expr {$prow + 7.0}]
+
+    foreach {net rx from to} [list $mirror 9.2 anmid apmid $cg 10.0 anmid apmid $tail 10.8 alow apmid \
+            $ds 11.6 alow apmid $cd 12.4 alow apmid $ds 13.2 apmid band $cd 14.0 apmid band $cg 14.8 apmid band] {
+        riser $net [expr {$x + $rx}] $from $to
+    }
+}
+
 # latch, sense loads, trip resistor and select replica, bitline stand-in
 proc draw_compare {x y} {
     array unset ::reached
@@ -201,17 +250,28 @@ proc draw_compare {x y} {
     channel upper [expr {$row + 16.2}] {da db xa xb ya yb doneb done doutb dout}
     set prow [expr {$row + 24.2}]
     channel rail [expr {$prow + 5.9}] {vdd sae en {hold output pullup}}
-    channel band [expr {$row + 71.7}] {vss vdd en rel nbias vload snf snr rl}
+    set nrow [expr {$y + 58.7}]
+    channel alow [expr {$nrow - 3.2}] {{tailf tailr} {dsf dsr} {cdf cdr} vss}
+    channel anmid [expr {$nrow + 2.7}] {{mirrorf mirrorr} {cgf cgr}}
+    set arow [expr {$y + 68.0}]
+    channel apmid [expr {$arow - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
+    set lrow [expr {$y + 2.0}]
+    channel crown [expr {$lrow + 71.6}] {vss snf snr vload}
+    channel band [expr {$y + 76.8}] {vss vdd en rel nbias {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
+    set top [expr {[lane band snr] + 1.0}]
 
     # sense loads ABBA between dummies; two segments each, since every segment adds its own end resistance
-    device loads res_high_po_0p69 [expr {$x + 0.6}] $row l 66.39 nx 6 snake 0 guard 0
+    device loads res_high_po_0p69 [expr {$x + 0.6}] $lrow l 66.39 nx 6 snake 0 guard 0
     foreach dummy {0 5} {
         hook [segment_end loads $dummy bottom] vss base
-        hook [segment_end loads $dummy top] vss band
+        hook [segment_end loads $dummy top] vss crown
     }
     foreach {net first second} {snf 1 4 snr 2 3} {
-        hook [segment_end loads $first top] $net band
-        hook [segment_end loads $second top] vload band
+        hook [segment_end loads $first top] $net crown
+        hook [segment_end loads $second top] vload crown
+    }
+    foreach {net rx} {vss 7.6 snf 8.6 snr 9.4} {
+        riser $net [expr {$x + $rx}] crown band
     }
     lassign [segment_end loads 2 bottom] x2 y2
     lassign [segment_end loads 3 bottom] x3
@@ -315,10 +375,23 @@ proc draw_compare {x y} {
     riser sae [expr {$x + 48.0}] base rail
     riser en [expr {$x + 62.6}] rail lower
     riser en [expr {$x + 28.0}] rail band
-    riser vdd [expr {$x + 71.0}] rail band
+    riser vdd [expr {$x + 24.6}] rail band
     riser rl [expr {$x + 20.8}] trip band
     foreach {net rx} {vss 21.6 snf 22.4 snr 23.2} {
         riser $net [expr {$x + $rx}] base band
+    }
+
+    # boost amplifiers, fuse leg on the left
+    draw_amp [expr {$x + 20.0}] f $nrow $arow
+    draw_amp [expr {$x + 50.4}] r $nrow $arow
+    hook [tap p [expr {$x + 49.74}] [expr {$nrow + 0.94}]] vss alow
+    riser vss [expr {$x + 79.7}] alow band
+
+    # join stubs to the top edge
+    set joins {vss 1 vdd 2 en 3 rel 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+    dict for {net sx} $joins {
+        drop [list [expr {$x + $sx}] [expr {$top - 0.2}] m2] [lane band $net]
+        lappend ::reached(band,$net) [expr {$x + $sx}]
     }
 
     lay_tracks
@@ -327,14 +400,18 @@ proc draw_compare {x y} {
     foreach net {vss vdd en rel nbias} {
         track [lane band $net] $x [expr {$x + 80}]
     }
-    foreach {net channel} {snf band snr band vload band vss base dout lower done lower} {
+    foreach {net channel} {snf band snr band vload crown dout lower done lower} {
         pin $net m3 [lindex $::reached($channel,$net) 0] [lane $channel $net]
     }
     pin wr m3 [expr {$x + 0.5}] [lane base wr]
     pin sae m3 [expr {$x + 0.5}] [lane base sae]
     pin en m3 [expr {$x + 0.5}] [lane band en]
     pin vdd m3 [expr {$x + 0.5}] [lane band vdd]
-    return [dict create top [expr {[lane band rl] + 1.0}] joins {}]
+    pin vss m3 [expr {$x + 0.5}] [lane band vss]
+    dict for {net sx} $joins {
+        dict set joins $net [list [expr {$x + $sx}]]
+    }
+    return [dict create top $top joins $joins]
 }
 
 # metal2 stubs of both parts meet on one track per net between them
