@@ -96,3 +96,55 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - read checker of the array, column and access benches (dvalid sampled before and after the next edge);
        slow-clock bench at 5 MHz at tt and at ss, 1.60 V, -40 C (row slow_clock_read); the slow-clock autoload
        run waits for the sequencer
+
+Layout, logic and model
+-----------------------
+
+The parts that follow the whole circuit (the drawn sense channel, the autoload sequencer, the model and the sign-off
+time) were reviewed once more by reading the specification, the plan and the circuit as built. P1 and P3 concern
+the sequencer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The two legs' mirror units share one array and so one n-well. With each leg's units on their own switched
+       supply as body, a tap to both supplies shorts them and a tap to one puts 20 bodies on the wrong net, and LVS
+       fails.
+     - high
+     - Every mirror unit and dummy of boost_mirror has its body on vdd and its source on its leg's mirror supply
+       (vddmf or vddmr). The power-down switches are the cell supply_switch in fuse_core.
+     - LVS of the drawn channel in its own configuration
+   * - P4
+     - The copy error could not be measured through the drawn channel's ports. The mirror supply was behind its
+       switch inside the cell, and a forced sense node also drove the 64 kohm load, whose current at the top of
+       the swing exceeds the copy.
+     - medium
+     - vddmf and vddmr (the mirror supplies), snf and snr (the sense nodes) and vload (the lower end of both
+       loads) are ports of sense_channel. The mirror bench drives each mirror supply from its own source, leaves
+       vload open and forces the sense nodes, so the current in each forcing source is exactly the copy.
+     - mirror bench on the channel (row copy_error)
+   * - P5
+     - The schematic sign-off alone took 244 to 259 CPU minutes, over the 30-minute aim, before the extracted
+       channel, the sequencer's transistors, the model and the flow.
+     - medium
+     - Every transient states its largest time step and idle simulated time is cut. The README keeps a time
+       ledger of each bench's CPU time.
+     - CI log (wall time of each configuration and CPU time of each bench), README section Simulation time
+   * - P1
+     - A sequencer that samples dout and dvalid one edge early takes the previous word.
+     - high
+     - Not built yet. The sequencer samples at the second edge after it drives the request, and the model of the
+       core holds dout and dvalid past the next edge as the core does.
+     - pending (sequencer bench, with a one-edge slip that must fail it)
+   * - P3
+     - The sequencer's leakage at ff, 125 C, with the analog part's 2.24 uA, can exceed the 5 uA power-down limit.
+     - medium
+     - Not built yet. The sequencer stays near a dozen flops and the flow adds no port buffers.
+     - pending (supply bench with the sequencer as transistors, row powerdown_current)
