@@ -319,8 +319,8 @@ proc draw_compare {x y} {
 proc join_parts {below above} {
     set y [expr {[dict get $below top] + 1.0}]
     foreach net [lsort [dict keys [dict get $below joins]]] {
-        set xs [concat [dict get $below joins $net] [dict get $above joins $net]]
-        track $y [expr {min([join $xs ,]) - 0.5}] [expr {max([join $xs ,]) + 0.5}]
+        set xs [lsort -real [concat [dict get $below joins $net] [dict get $above joins $net]]]
+        track $y [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
         foreach x [dict get $below joins $net] {
             drop [list $x [dict get $below top] m2] $y
         }
