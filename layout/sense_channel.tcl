@@ -464,11 +464,11 @@ proc draw_amp {x side nrow prow} {
 proc draw_compare {x y} {
     array unset ::reached
     set row [expr {$y + 7.0}]
-    channel base [expr {$y + 0.6}] {vss links mid wr sae tail snf snr}
+    channel base [expr {$y + 0.6}] {vss links mid wr snf sae snr}
     channel trip [expr {$row + 21.4}] {vss rl}
-    channel lower [expr {$row + 5.8}] {da db xa xb ya yb {leftn rightn} doneb done clear doutb dout en}
-    channel upper [expr {$row + 16.2}] {da db xa xb ya yb doneb done doutb dout}
-    set prow [expr {$row + 24.2}]
+    channel lower [expr {$row + 5.8}] {tail da db xa xb ya yb {leftn rightn} doneb done clear doutb dout en}
+    channel upper [expr {$row + 17.0}] {da db xa xb ya yb doneb done doutb dout}
+    set prow [expr {$row + 25.0}]
     channel rail [expr {$prow + 5.9}] {vdd sae en {hold output pullup}}
     set nrow [expr {$y + 58.7}]
     channel alow [expr {$nrow - 3.2}] {{tailf tailr} {dsf dsr} {cdf cdr} vss}
@@ -476,7 +476,7 @@ proc draw_compare {x y} {
     set arow [expr {$y + 68.0}]
     channel apmid [expr {$arow - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
     set lrow [expr {$y + 2.0}]
-    channel crown [expr {$lrow + 71.6}] {vss snf snr vload}
+    channel crown [expr {$lrow + 71.6}] {snf vss snr vload}
     channel band [expr {$y + 76.8}] {vss vdd en rel nbias {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
     set top [expr {[lane band snr] + 1.0}]
 
@@ -490,7 +490,7 @@ proc draw_compare {x y} {
         hook [segment_end loads $first top] $net crown
         hook [segment_end loads $second top] vload crown
     }
-    foreach {net rx} {vss 7.6 snf 8.6 snr 9.4} {
+    foreach {net rx} {snf 7.6 vss 8.4 snr 9.2} {
         riser $net [expr {$x + $rx}] crown band
     }
     lassign [segment_end loads 2 bottom] x2 y2
@@ -531,14 +531,14 @@ proc draw_compare {x y} {
     # strongarm latch; the input pair ABBA between dummies, everything else on the same 2 um pitch
     set cursor [expr {$x + 28.5}]
     foreach {name model size ends} {
-        XM1  nfet_01v8     {w 4 l 0.15} {s vss base d tail base g sae base}
+        XM1  nfet_01v8     {w 4 l 0.15} {s vss base d tail lower g sae base}
         XM21 nfet_01v8     {w 1 l 0.15} {s vss base d ya lower g xa lower}
         XM4  nfet_01v8     {w 2 l 0.3}  {s da lower d xa lower g xb lower}
         XD1  nfet_01v8_lvt {w 4 l 0.5}  {s vss base d vss base g vss base}
-        XM2a nfet_01v8_lvt {w 4 l 0.5}  {s tail base d da lower g snr base}
-        XM3a nfet_01v8_lvt {w 4 l 0.5}  {s tail base d db lower g snf base}
-        XM3b nfet_01v8_lvt {w 4 l 0.5}  {s tail base d db lower g snf base}
-        XM2b nfet_01v8_lvt {w 4 l 0.5}  {s tail base d da lower g snr base}
+        XM2a nfet_01v8_lvt {w 4 l 0.5}  {s tail lower d da lower g snr base}
+        XM3a nfet_01v8_lvt {w 4 l 0.5}  {s tail lower d db lower g snf base}
+        XM3b nfet_01v8_lvt {w 4 l 0.5}  {s tail lower d db lower g snf base}
+        XM2b nfet_01v8_lvt {w 4 l 0.5}  {s tail lower d da lower g snr base}
         XD2  nfet_01v8_lvt {w 4 l 0.5}  {s vss base d vss base g vss base}
         XM5  nfet_01v8     {w 2 l 0.3}  {s db lower d xb lower g xa lower}
         XM23 nfet_01v8     {w 1 l 0.15} {s vss base d yb lower g xb lower}
@@ -592,12 +592,16 @@ proc draw_compare {x y} {
     foreach {net rx} {doutb 29.2 ya 31.0 da 33.8 xa 37.0 xb 44.6 db 46.2 yb 49.2 doneb 55.0 done 59.8 dout 65.6} {
         riser $net [expr {$x + $rx}] lower upper
     }
+    # xb's track below the pfets runs as far as xa's, which evens out their wiring loads
+    set xs [concat $::reached(lower,xa) $::reached(lower,xb)]
+    lappend ::reached(lower,xb) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     riser sae [expr {$x + 48.0}] base rail
     riser en [expr {$x + 62.6}] rail lower
     riser en [expr {$x + 28.0}] rail band
-    riser vdd [expr {$x + 24.6}] rail band
+    riser vdd [expr {$x + 25.6}] rail band
+    # the sense nodes rise between vss risers, which keep them from coupling to each other
     riser rl [expr {$x + 20.8}] trip band
-    foreach {net rx} {vss 21.6 snf 22.4 snr 23.2} {
+    foreach {net rx} {vss 21.6 snf 22.4 vss 23.2 snr 24.0 vss 24.8} {
         riser $net [expr {$x + $rx}] base band
     }
 
