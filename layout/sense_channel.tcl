@@ -310,8 +310,8 @@ proc draw_legs {x y} {
     return [dict create bottom $y joins $joins]
 }
 
-# tracks of the compare part: each channel has a y for each of its nets, and a track spans the drops
-# and risers that reach it
+# channels of the compare part give each net one track height, and each track spans the drops and
+# risers that reach it
 proc channel {name y0 slots} {
     set ::lanes($name) {}
     foreach slot $slots {
@@ -349,6 +349,7 @@ proc lay_tracks {} {
     foreach key [array names ::reached] {
         lassign [split $key ,] channel net
         set xs $::reached($key)
+        # a track with one drop still needs metal3's minimum area
         if {[llength $xs] == 1} {
             lappend xs [expr {$xs + 0.4}]
         }
@@ -387,7 +388,7 @@ proc fet {name model x y args} {
     }
 }
 
-# one terminal of a transistor to its net's track; a gate uses the pad that faces the channel
+# one terminal of a transistor to its net's track, a gate through the pad that faces the channel
 proc attach {name which net channel} {
     if {$which eq "g" && [lane $channel $net] < [lindex $::bbox($name) 1]} {
         set which gb
@@ -411,9 +412,9 @@ proc place_entry {name model x y size ends} {
     }
 }
 
-# one boost amplifier at x: its input pair ABBA between dummies on the row at nrow, the rest and its
-# compensation capacitor on the row at prow; side is f or r, naming its nets (dsf, tailf, ...)
-proc draw_amp {x side nrow prow} {
+# one boost amplifier at x, with its input pair ABBA between dummies on the row at pair_row and the
+# rest beside its compensation capacitor on the row at amp_row; side (f or r) ends its net names
+proc draw_amp {x side pair_row amp_row} {
     foreach net {ds cd cg tail mirror} {
         set $net $net$side
     }
@@ -424,12 +425,12 @@ proc draw_amp {x side nrow prow} {
             D [list s vss alow d vss alow g vss alow] \
             A [list s $tail alow d $mirror anmid g $ds alow] \
             B [list s $tail alow d $cg anmid g $cd alow]] $unit]
-        place_entry amp$side[incr index] nfet_01v8 $cursor $nrow {w 1 l 4} $ends
+        place_entry amp$side[incr index] nfet_01v8 $cursor $pair_row {w 1 l 4} $ends
         set cursor [expr {$cursor + 4.9}]
     }
-    hook [tap p [expr {$x + 25.3}] [expr {$nrow - 4.7}]] vss alow
+    hook [tap p [expr {$x + 25.3}] [expr {$pair_row - 4.7}]] vss alow
 
-    # the pfets on vdd share one n-well; XM7 and XM8 each sit on an island of their own body's
+    # the pfets on vdd share one n-well, XM7 and XM8 sit on islands of their own bodies
     set cursor $x
     foreach {name model size ends advance} [list \
         XM5 nfet_01v8     {w 2 l 1}    [list s vss band d $tail apmid g nbias band]  2.1 \
@@ -443,45 +444,48 @@ proc draw_amp {x side nrow prow} {
         XM8 pfet_01v8_lvt {w 1 l 0.35} [list s $cg apmid d $mirror apmid g rel band] 1.29 \
         -   tap           n            [list $cg apmid]                              0 \
     ] {
-        place_entry amp$side$name $model $cursor $prow $size $ends
+        place_entry amp$side$name $model $cursor $amp_row $size $ends
         set cursor [expr {$cursor + $advance}]
     }
     foreach {from to} {3.5 10.69 12.0 14.49 15.8 18.29} {
-        rect nwell [expr {$x + $from}] $prow [expr {$x + $to}] [expr {$prow + 3.0}]
+        rect nwell [expr {$x + $from}] $amp_row [expr {$x + $to}] [expr {$amp_row + 3.0}]
     }
 
-    device amp${side}XC1 cap_mim_m3_1 [expr {$x + 19.3}] $prow w 7 l 7
-    strap $cg apmid [expr {$x + 23.0}] [expr {$prow + 1.0}]
-    strap vdd band [expr {$x + 27.9}] [expr {$prow + 7.0}]
+    device amp${side}XC1 cap_mim_m3_1 [expr {$x + 19.3}] $amp_row w 7 l 7
+    strap $cg apmid [expr {$x + 23.0}] [expr {$amp_row + 1.0}]
+    strap vdd band [expr {$x + 27.9}] [expr {$amp_row + 7.0}]
 
-    foreach {net rx from to} [list $mirror 9.2 anmid apmid $cg 10.0 anmid apmid $tail 10.8 alow apmid \
+    foreach {net offset from to} [list $mirror 9.2 anmid apmid $cg 10.0 anmid apmid $tail 10.8 alow apmid \
             $ds 11.6 alow apmid $cd 12.4 alow apmid $ds 13.2 apmid band $cd 14.0 apmid band $cg 14.8 apmid band] {
-        riser $net [expr {$x + $rx}] $from $to
+        riser $net [expr {$x + $offset}] $from $to
     }
 }
 
 # latch, sense loads, trip resistor and select replica, bitline stand-in
 proc draw_compare {x y} {
     array unset ::reached
+    # rows and channels, bottom up
     set row [expr {$y + 7.0}]
     channel base [expr {$y + 0.6}] {vss links mid wr snf sae snr}
     channel trip [expr {$row + 21.4}] {vss rl}
     channel lower [expr {$row + 5.8}] {tail da db xa xb ya yb {leftn rightn} doneb done clear doutb dout en}
     channel upper [expr {$row + 17.0}] {da db xa xb ya yb doneb done doutb dout}
-    set prow [expr {$row + 25.0}]
-    channel rail [expr {$prow + 5.9}] {vdd sae en {hold output pullup}}
-    set nrow [expr {$y + 58.7}]
-    channel alow [expr {$nrow - 3.2}] {{tailf tailr} {dsf dsr} {cdf cdr} vss}
-    channel anmid [expr {$nrow + 2.7}] {{mirrorf mirrorr} {cgf cgr}}
-    set arow [expr {$y + 68.0}]
-    channel apmid [expr {$arow - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
-    set lrow [expr {$y + 2.0}]
-    channel crown [expr {$lrow + 71.6}] {snf vss snr vload}
+    set pfet_row [expr {$row + 25.0}]
+    channel rail [expr {$pfet_row + 5.9}] {vdd sae en {hold output pullup}}
+    set pair_row [expr {$y + 58.7}]
+    channel alow [expr {$pair_row - 3.2}] {{tailf tailr} {dsf dsr} {cdf cdr} vss}
+    channel anmid [expr {$pair_row + 2.7}] {{mirrorf mirrorr} {cgf cgr}}
+    set amp_row [expr {$y + 68.0}]
+    channel apmid [expr {$amp_row - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
+    set load_row [expr {$y + 2.0}]
+    channel crown [expr {$load_row + 71.6}] {snf vss snr vload}
     channel band [expr {$y + 76.8}] {vss vdd en rel nbias {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
     set top [expr {[lane band snr] + 1.0}]
 
-    # sense loads ABBA between dummies; two segments each, since every segment adds its own end resistance
-    device loads res_high_po_0p69 [expr {$x + 0.6}] $lrow l 66.39 nx 6 snake 0 guard 0
+    # sense loads ABBA between dummies
+    # every segment adds its own head resistance, while LVS only sums the lengths. two segments of 66.39 um
+    # meet the schematic's resistance at tt and keep the summed length within LVS's 1%
+    device loads res_high_po_0p69 [expr {$x + 0.6}] $load_row l 66.39 nx 6 snake 0 guard 0
     foreach dummy {0 5} {
         hook [segment_end loads $dummy bottom] vss base
         hook [segment_end loads $dummy top] vss crown
@@ -490,8 +494,8 @@ proc draw_compare {x y} {
         hook [segment_end loads $first top] $net crown
         hook [segment_end loads $second top] vload crown
     }
-    foreach {net rx} {snf 7.6 vss 8.4 snr 9.2} {
-        riser $net [expr {$x + $rx}] crown band
+    foreach {net offset} {snf 7.6 vss 8.4 snr 9.2} {
+        riser $net [expr {$x + $offset}] crown band
     }
     lassign [segment_end loads 2 bottom] x2 y2
     lassign [segment_end loads 3 bottom] x3
@@ -528,7 +532,7 @@ proc draw_compare {x y} {
     }
     hook [tap p [expr {$x + 26.6}] [expr {$row + 2.4}]] vss base
 
-    # strongarm latch; the input pair ABBA between dummies, everything else on the same 2 um pitch
+    # strongarm latch, the input pair ABBA between dummies and every device on a 2 um pitch
     set cursor [expr {$x + 28.5}]
     foreach {name model size ends} {
         XM1  nfet_01v8     {w 4 l 0.15} {s vss base d tail lower g sae base}
@@ -584,13 +588,14 @@ proc draw_compare {x y} {
         XM32 pfet_01v8_hvt {w 4 l 0.18} {s vdd rail d done upper g doneb upper}
         -    tap           n            {vdd rail}
     } {
-        place_entry latch$name $model $cursor $prow $size $ends
+        place_entry latch$name $model $cursor $pfet_row $size $ends
         set cursor [expr {$cursor + 2.0}]
     }
-    rect nwell $well $prow [expr {$cursor - 0.8}] [expr {$prow + 5.0}]
+    rect nwell $well $pfet_row [expr {$cursor - 0.8}] [expr {$pfet_row + 5.0}]
 
-    foreach {net rx} {doutb 29.2 ya 31.0 da 33.8 xa 37.0 xb 44.6 db 46.2 yb 49.2 doneb 55.0 done 59.8 dout 65.6} {
-        riser $net [expr {$x + $rx}] lower upper
+    # risers
+    foreach {net offset} {doutb 29.2 ya 31.0 da 33.8 xa 37.0 xb 44.6 db 46.2 yb 49.2 doneb 55.0 done 59.8 dout 65.6} {
+        riser $net [expr {$x + $offset}] lower upper
     }
     # xb's track below the pfets runs as far as xa's, which evens out their wiring loads
     set xs [concat $::reached(lower,xa) $::reached(lower,xb)]
@@ -601,23 +606,24 @@ proc draw_compare {x y} {
     riser vdd [expr {$x + 25.6}] rail band
     # the sense nodes rise between vss risers, which keep them from coupling to each other
     riser rl [expr {$x + 20.8}] trip band
-    foreach {net rx} {vss 21.6 snf 22.4 vss 23.2 snr 24.0 vss 24.8} {
-        riser $net [expr {$x + $rx}] base band
+    foreach {net offset} {vss 21.6 snf 22.4 vss 23.2 snr 24.0 vss 24.8} {
+        riser $net [expr {$x + $offset}] base band
     }
 
     # boost amplifiers, fuse leg on the left
-    draw_amp [expr {$x + 20.0}] f $nrow $arow
-    draw_amp [expr {$x + 50.4}] r $nrow $arow
-    hook [tap p [expr {$x + 49.74}] [expr {$nrow + 0.94}]] vss alow
+    draw_amp [expr {$x + 20.0}] f $pair_row $amp_row
+    draw_amp [expr {$x + 50.4}] r $pair_row $amp_row
+    hook [tap p [expr {$x + 49.74}] [expr {$pair_row + 0.94}]] vss alow
     riser vss [expr {$x + 79.7}] alow band
 
     # join stubs to the top edge
     set joins {vss 1 vdd 2 en 3 rel 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
-    dict for {net sx} $joins {
-        drop [list [expr {$x + $sx}] [expr {$top - 0.2}] m2] [lane band $net]
-        lappend ::reached(band,$net) [expr {$x + $sx}]
+    dict for {net offset} $joins {
+        drop [list [expr {$x + $offset}] [expr {$top - 0.2}] m2] [lane band $net]
+        lappend ::reached(band,$net) [expr {$x + $offset}]
     }
 
+    # tracks and ports
     lay_tracks
     track [lane base wr] $x [expr {$x + 80}]
     track [lane base sae] $x [expr {$x + 80}]
@@ -632,8 +638,8 @@ proc draw_compare {x y} {
     pin en m3 [expr {$x + 0.5}] [lane band en]
     pin vdd m3 [expr {$x + 0.5}] [lane band vdd]
     pin vss m3 [expr {$x + 0.5}] [lane band vss]
-    dict for {net sx} $joins {
-        dict set joins $net [list [expr {$x + $sx}]]
+    dict for {net offset} $joins {
+        dict set joins $net [list [expr {$x + $offset}]]
     }
     return [dict create top $top joins $joins]
 }
