@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout test read signoff clean
+.PHONY: all netlists layout plot test read signoff clean
 
 all: netlists layout
 
@@ -23,6 +23,11 @@ build/layout/sense_channel.gds: layout/sense_channel.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sense_channel.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# the layout plot kept in doc/, drawn with the klayout module of the kit's Python
+PYTHON_EXE ?= python3
+plot: build/layout/sense_channel.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/sense_channel_layout.png 500
 
 test: netlists
 	$(TCLSH) tests/run.tcl

@@ -42,15 +42,6 @@ xcolumn5 bl5 wr rel kick sae vclamp vcasp vlim pbias nbias en dout5 done5 vddmf5
 xcolumn6 bl6 wr rel kick sae vclamp vcasp vlim pbias nbias en dout6 done6 vddmf6 vddmr6 snf6 snr6 vss vdd vss sense_channel
 xcolumn7 bl7 wr rel kick sae vclamp vcasp vlim pbias nbias en dout7 done7 vddmf7 vddmr7 snf7 snr7 vss vdd vss sense_channel
 
-* wire estimates for the nets that run across all eight columns
-cwire_wr wr vss 60f
-cwire_rel rel vss 50f
-cwire_kick kick vss 50f
-cwire_sae sae vss 50f
-cwire_vclamp vclamp vss 50f
-cwire_vcasp vcasp vss 50f
-cwire_vlim vlim vss 50f
-cwire_pbias pbias vss 50f
-cwire_nbias nbias vss 50f
-cwire_en en vss 50f
+* the nets that run across all eight columns are full-width buses in the drawn sense_channel, so their wire is in
+* its extraction
 .ends fuse_core

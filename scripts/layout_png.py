@@ -27,12 +27,9 @@ def main(argv):
     view.load_layout(layout, True)
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
-
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
     height = max(1, int(round(width * box.height() / box.width())))
-    # thin outlines keep a dense drawing readable at this size
-    view.save_image_with_options(out, width, height, 0, 0, 0, None, True)
+    view.save_image_with_options(out, width, height, 0, 2, 0, box, False)
     if os.path.getsize(out) > 200_000:
         sys.exit(f"{out} is {os.path.getsize(out)} bytes, over the 200 kB that the repository keeps")
 
