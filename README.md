@@ -101,6 +101,35 @@ high, and about 3 ns later the wordline and sae fall. If a latch has not decided
 is ended the same way with dvalid low. dout and dvalid hold until a hold time after the next rising clock edge, so a
 sequencer that samples at that edge sees them at any clock up to 20 MHz.
 
+## Layout
+
+One column's sense_channel is drawn by `layout/sense_channel.tcl`, which places the kit's device generators in Magic
+and joins them with straight wires: a metal2 drop from each terminal to a metal3 track in the channel beside its row,
+and metal4 spines between channels. `make layout` writes `build/layout/sense_channel.gds`, and `make plot` draws
+`doc/sense_channel_layout.png`. The cell is 80 um wide and 197 um tall, with the legs (clamps, cascodes and the mirror
+array) above the compare part (latch, loads, trip resistor, select replica, bitline stand-in and both boost
+amplifiers). The nets shared by all eight columns (wr, rel, kick, sae, vclamp, vcasp, vlim, pbias, nbias, en, vdd,
+vss) run the full width, so channels placed side by side form the whole bus.
+
+Every group that sets a leg's current or sense voltage holds both legs' devices in one common-centroid arrangement:
+
+| Group | Arrangement |
+|---|---|
+| mirror (16 shunt and 4 copy units a leg) | two rows of 20 units between dummies, the upper row the lower one with the legs exchanged, so that the fuse shunt, fuse copy, reference shunt and reference copy each have their centroid at the array's centre; one n-well on vdd |
+| clamp devices | four fingers of 6 um a leg, ABBA ABBA |
+| shunt cascodes | six devices of 15 um a leg, ABBA three times |
+| ib1 sources and bleed sinks | ABBA, the pfets in one row and the nfets in another |
+| sense loads | two segments of 66.39 um a load, D A B B A D |
+| trip resistor | one segment between dummy segments, beside the loads |
+| latch input pair | D A B B A D |
+| boost amplifier input pair | D A B B A D within each leg |
+
+Each load has two segments because every segment adds its own head resistance. Two segments of 66.39 um give the
+schematic's 64 kohm within 0.05% at tt, ss and ff, while their summed length, which LVS compares, is within 1% of
+the schematic's 133.9 um.
+
+![sense_channel layout](doc/sense_channel_layout.png)
+
 ## Changes from the plan
 
 | Block | Change | Reason |
@@ -110,7 +139,9 @@ sequencer that samples at that edge sees them at any clock up to 20 MHz.
 | fvf_clamp | The shunt device is in boost_mirror, its cascode in fvf_clamp; ports vlim and kick added for the ga preslew | the shunt and its copy are one matched group; the preslew removes most of the ga slew from vdd |
 | bias_gen | Port vlim added, from ten shunt units at 10 uA in series with one preslew device. vcasp comes from three units of the shunt cascode at 60 uA above a 4.17 kohm resistor that stands in for the shunt at the trip current | the preslew stops above a blown cell's ga; ds sits 0.26 V to 0.29 V below vdd at the trip current |
 | read_timer | Ports nbias (its ramps are biased from iref), ck (the gated clock for the decoder) and kick (the preslew window) added | the delays track the sense path |
-| sense_channel | Ports kick and vlim added; a standard pfet switch (W=64 um) in the supply of each boost_mirror | the LVT mirror paths leak in power-down |
+| sense_channel | Ports kick and vlim added | the ga preslew |
+| sense_channel, supply_switch | The two standard pfet switches (W=64 um) that cut each boost_mirror's supply in power-down are the cell supply_switch in fuse_core, and sense_channel has the test ports vddmf, vddmr (each leg's mirror supply), snf, snr (the sense nodes) and vload (the lower end of both loads, tied to vss in fuse_core) | the LVT mirror paths leak in power-down, and the mirror bench measures the copy error through these ports on the drawn channel |
+| boost_mirror | Every shunt, copy and dummy unit has its body on vdd and its source on its leg's mirror supply | both legs' units share one n-well in the drawn mirror array |
 | row_decoder | Ports ck, rd and en added, and wrb for the reference select driver | the address register needs the gated clock, and the reference gates follow the wordline timing |
 | sense_latch | Port en added | it resets the latch in power-down |
 | fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
