@@ -127,10 +127,10 @@ proc draw_legs {x y} {
     set stack {
         channel base {join vss vdd en rel nbias kick vclamp vcasp vlim pbias enbf enbr}
         row nmos 6.88
-        channel nup {vss bl rl gaf gar enbf enbr preslewf preslewr}
+        channel nup {bl rl vss gaf gar enbf enbr preslewf preslewr}
         channel pdown {vcasp pbias rel en vlim cgf cgr}
         row pmos 21
-        channel pup {dsf dsr bl rl gaf gar vdd enbf enbr preslewf preslewr snf snr cdf cdr}
+        channel pup {bl rl vdd dsf dsr gaf gar enbf enbr preslewf preslewr snf snr cdf cdr}
         channel mdown {gaf gar vddmf vddmr dsf dsr cdf cdr vdd}
         row mirror 17.1
         channel mup {gaf gar vddmf vddmr dsf dsr cdf cdr vdd}
@@ -262,7 +262,7 @@ proc draw_legs {x y} {
 
     # spines between the channels of one net
     set column [expr {$x + 62}]
-    foreach net {vss vdd en rel vcasp vlim pbias bl gaf gar vddmf vddmr enbf enbr preslewf preslewr} {
+    foreach net {vss vdd en rel vcasp vlim bl pbias gaf gar vddmf vddmr enbf enbr preslewf preslewr} {
         set spinex($net) $column
         set column [expr {$column + 1.0}]
     }
