@@ -52,6 +52,9 @@ proc trip::command {channel text {excused {}}} {
     }
     if {$log ne ""} {
         set stream [open $log a]
+        if {$text ne ""} {
+            puts $stream $text
+        }
         puts $stream [join $lines \n]
         close $stream
     }
@@ -186,9 +189,12 @@ proc trip::bisect {reader from to steps} {
 
 proc trip::settings {arguments} {
     set settings [dict merge {simulator {stdbuf -oL ngspice} vdd 1.8 step 20e-12 largest {} stop 60e-9 hold 0.5e-9 log {}
-        margin_params {} margin_stop {} search_params {}} $arguments]
+        margin_params {} margin_stop {} margin_largest {} search_params {}} $arguments]
     if {[dict get $settings margin_stop] eq ""} {
         dict set settings margin_stop [dict get $settings stop]
+    }
+    if {[dict get $settings margin_largest] eq ""} {
+        dict set settings margin_largest [dict get $settings largest]
     }
     return $settings
 }
@@ -197,7 +203,8 @@ proc trip::settings {arguments} {
 proc trip::margin {channel settings} {
     variable intact_ohm
     variable blown_ohm
-    set margin [list $channel $settings [dict get $settings margin_params]]
+    set margin [list $channel [dict replace $settings largest [dict get $settings margin_largest]] \
+        [dict get $settings margin_params]]
     set window [list [dict get $settings margin_stop] [dict get $settings margin_stop]]
     set intact [read_cell {*}$margin $intact_ohm {*}$window]
     set blown [read_cell {*}$margin $blown_ohm {*}$window]

@@ -146,6 +146,21 @@ check trip_margin_alone {
     refuses_check [standin 2000 blown_low] {inverted}
 }
 
+# the margin reads take their own largest step, the search reads the common one
+check trip_margin_largest_step {
+    set log [file join $work largest.log]
+    trip::find [standin 2000] largest 0.2e-9 margin_largest 0.3e-9 log $log
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    set margin [regexp -all -line {^tran \S+ \S+ 0 0.3e-9$} $text]
+    set search [regexp -all -line {^tran \S+ \S+ 0 0.2e-9$} $text]
+    set other [regexp -all -line {^tran } $text]
+    if {$margin != 2 || $search < 8 || $margin + $search != $other} {
+        error "$margin margin and $search search transients at their steps, of $other"
+    }
+}
+
 check trip_outside_range_fails {
     refuses [standin 4500] {outside the search range}
 }
