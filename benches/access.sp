@@ -13,9 +13,9 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 0 152n 0 152.5n {vdd} 482n {vdd} 482.5n 0)
-vrd rd_src 0 pwl(0 0 330n 0 330.5n {vdd} 430n {vdd} 430.5n 0)
-va0 a0_src 0 pulse(0 {vdd} 380n 0.5n 0.5n 49.5n 100n)
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd})
+vrd rd_src 0 pwl(0 0 180n 0 180.5n {vdd} 280n {vdd} 280.5n 0)
+va0 a0_src 0 pulse(0 {vdd} 230n 0.5n 0.5n 49.5n 100n)
 va1 a1_src 0 0
 va2 a2_src 0 0
 va3 a3_src 0 0
@@ -50,15 +50,16 @@ rhalf half 0 1meg
 
 .control
 save v(half) v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 0.1n 600n
+* a largest step of 0.5 ns moves the access time at tt, -40 C by 0.6 ns
+tran 0.1n 320n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 
-* reads start at the 8th and 9th rising clock edges (355 ns and 405 ns)
+* reads start at the 5th and 6th rising clock edges (205 ns and 255 ns)
 let threshold = v(half)[0]
-meas tran access_first trig v(clk) val=$&threshold rise=8 targ v(dvalid) val=$&threshold rise=1
-meas tran access_second trig v(clk) val=$&threshold rise=9 targ v(dvalid) val=$&threshold rise=2
+meas tran access_first trig v(clk) val=$&threshold rise=5 targ v(dvalid) val=$&threshold rise=1
+meas tran access_second trig v(clk) val=$&threshold rise=6 targ v(dvalid) val=$&threshold rise=2
 let access_ns = access_first * 1e9
 if access_second > access_first
   let access_ns = access_second * 1e9

@@ -13,12 +13,12 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 0 152n 0 152.5n {vdd} 1182n {vdd} 1182.5n 0)
-vrd rd_src 0 pwl(0 0 330n 0 330.5n {vdd} 1130n {vdd} 1130.5n 0)
-va0 a0_src 0 pulse(0 {vdd} 380n 0.5n 0.5n 49.5n 100n)
-va1 a1_src 0 pulse(0 {vdd} 430n 0.5n 0.5n 99.5n 200n)
-va2 a2_src 0 pulse(0 {vdd} 530n 0.5n 0.5n 199.5n 400n)
-va3 a3_src 0 pulse(0 {vdd} 730n 0.5n 0.5n 399.5n 800n)
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd} 1032n {vdd} 1032.5n 0)
+vrd rd_src 0 pwl(0 0 180n 0 180.5n {vdd} 980n {vdd} 980.5n 0)
+va0 a0_src 0 pulse(0 {vdd} 230n 0.5n 0.5n 49.5n 100n)
+va1 a1_src 0 pulse(0 {vdd} 280n 0.5n 0.5n 99.5n 200n)
+va2 a2_src 0 pulse(0 {vdd} 380n 0.5n 0.5n 199.5n 400n)
+va3 a3_src 0 pulse(0 {vdd} 580n 0.5n 0.5n 399.5n 800n)
 rclk clk_src clk 100
 ren en_src en 100
 rrd rd_src rd 100
@@ -47,7 +47,8 @@ cdvalid dvalid 0 5f
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
-tran 0.1n 1400n
+* a largest step of 0.5 ns lowers the bitline peak at ff, 1.60 V, 125 C by 3 mV
+tran 0.1n 1100n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -12,12 +12,12 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 0 152n 0 152.5n {vdd} 1182n {vdd} 1182.5n 0)
-vrd rd_src 0 pwl(0 0 330n 0 330.5n {vdd} 1130n {vdd} 1130.5n 0)
-va0 a0_src 0 pulse(0 {vdd} 380n 0.5n 0.5n 49.5n 100n)
-va1 a1_src 0 pulse(0 {vdd} 430n 0.5n 0.5n 99.5n 200n)
-va2 a2_src 0 pulse(0 {vdd} 530n 0.5n 0.5n 199.5n 400n)
-va3 a3_src 0 pulse(0 {vdd} 730n 0.5n 0.5n 399.5n 800n)
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd} 1032n {vdd} 1032.5n 0)
+vrd rd_src 0 pwl(0 0 180n 0 180.5n {vdd} 980n {vdd} 980.5n 0)
+va0 a0_src 0 pulse(0 {vdd} 230n 0.5n 0.5n 49.5n 100n)
+va1 a1_src 0 pulse(0 {vdd} 280n 0.5n 0.5n 99.5n 200n)
+va2 a2_src 0 pulse(0 {vdd} 380n 0.5n 0.5n 199.5n 400n)
+va3 a3_src 0 pulse(0 {vdd} 580n 0.5n 0.5n 399.5n 800n)
 rclk clk_src clk 100
 ren en_src en 100
 rrd rd_src rd 100
@@ -71,7 +71,8 @@ cdvalid dvalid 0 5f
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(bl)
 save v(xcolumn.xw0b0.fuse) v(xcolumn.xw1b0.fuse) v(xcolumn.xw2b0.fuse) v(xcolumn.xw3b0.fuse) v(xcolumn.xw4b0.fuse) v(xcolumn.xw5b0.fuse) v(xcolumn.xw6b0.fuse) v(xcolumn.xw7b0.fuse) v(xcolumn.xw8b0.fuse) v(xcolumn.xw9b0.fuse) v(xcolumn.xw10b0.fuse) v(xcolumn.xw11b0.fuse) v(xcolumn.xw12b0.fuse) v(xcolumn.xw13b0.fuse) v(xcolumn.xw14b0.fuse) v(xcolumn.xw15b0.fuse)
-tran 0.1n 1400n
+* a largest step of 0.5 ns clips the fuse-voltage peaks at the wordline edges by up to 20 mV
+tran 0.1n 1100n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0)

@@ -13,10 +13,10 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 99.5n 200n)
-ven en_src 0 pwl(0 0 110n 0 110.5n {vdd} 905n {vdd} 905.5n 0)
-vrd rd_src 0 pwl(0 0 305n 0 305.5n {vdd} 705n {vdd} 705.5n 0)
-va0 a0_src 0 pwl(0 0 305n 0 305.5n {vdd} 505n {vdd} 505.5n 0)
-va1 a1_src 0 pwl(0 0 505n 0 505.5n {vdd})
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd})
+vrd rd_src 0 pwl(0 0 105n 0 105.5n {vdd} 505n {vdd} 505.5n 0)
+va0 a0_src 0 pwl(0 0 105n 0 105.5n {vdd} 305n {vdd} 305.5n 0)
+va1 a1_src 0 pwl(0 0 305n 0 305.5n {vdd})
 va2 a2_src 0 0
 va3 a3_src 0 0
 rclk clk_src clk 100
@@ -46,7 +46,7 @@ cdvalid dvalid 0 5f
 
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 0.1n 950n
+tran 0.1n 620n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

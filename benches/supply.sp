@@ -13,8 +13,8 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 0 152n 0 152.5n {vdd} 582n {vdd} 582.5n 0)
-vrd rd_src 0 pwl(0 0 330n 0 330.5n {vdd} 530n {vdd} 530.5n 0)
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd} 432n {vdd} 432.5n 0)
+vrd rd_src 0 pwl(0 0 180n 0 180.5n {vdd} 380n {vdd} 380.5n 0)
 va0 a0_src 0 0
 va1 a1_src 0 0
 va2 a2_src 0 0
@@ -46,19 +46,20 @@ cdvalid dvalid 0 5f
 
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(iref) i(vdd)
-tran 0.1n 1000n
+* a largest step of 0.5 ns moves the read and power-down currents by 2% to 4%
+tran 0.1n 850n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 
-* reads at 355, 405, 455 and 505 ns; the mean over two whole read cycles
-meas tran idd_read avg i(vdd) from=405n to=505n
+* reads at 205, 255, 305 and 355 ns; the mean over two whole read cycles
+meas tran idd_read avg i(vdd) from=255n to=355n
 let idd_read_ma = -idd_read * 1e3
 print idd_read_ma
-* power-down from 582 ns, measured once the macro has settled
-meas tran idd_pd avg i(vdd) from=900n to=1000n
+* power-down from 432 ns, measured once the macro has settled
+meas tran idd_pd avg i(vdd) from=750n to=850n
 let idd_pd_ua = -idd_pd * 1e6
 print idd_pd_ua
-meas tran iref_pd_v avg v(iref) from=900n to=1000n
+meas tran iref_pd_v avg v(iref) from=750n to=850n
 .endc
 .end
