@@ -12,7 +12,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     }
 }
 set vdd $env(SIGNOFF_VDD)
-set largest [expr {[info exists env(TRIP_LARGEST)] ? $env(TRIP_LARGEST) : ""}]
 
 # the blocks beside the channel come from the sign-off netlist where it lists them, and otherwise from their schematics
 set stream [open $env(SIGNOFF_NETLIST)]
@@ -136,7 +135,8 @@ file delete -force trip_session.log
 
 # The 500 ohm and 5 kohm reads are the first read after a wake, as at power-up, and the search reads start idle.
 # Each read must end by the edge after its own, so dvalid has to rise within 50 ns of the read edge.
-set timing [list step 0.1e-9 largest $largest stop 50e-9 margin_stop 252e-9 margin_params {wake 1} search_params {wake 0}]
+# The largest step stays at the print step, because 0.2 ns already moves a trip point by one bisection step at 125 C.
+set timing [list step 0.1e-9 largest 0.1e-9 stop 50e-9 margin_stop 252e-9 margin_params {wake 1} search_params {wake 0}]
 set search [expr {[lindex $argv 0] ne "margin"}]
 if {[catch {trip::[expr {$search ? "find" : "check"}] trip.sp vdd $vdd {*}$timing log trip_session.log} result]} {
     fail $result
