@@ -148,7 +148,8 @@ the schematic's 133.9 um.
 
 ## Running it
 
-The main job is the typical read of the whole array, which prints each of the 16 words against the pattern:
+The main job is the typical read of the whole array, which prints each of the 16 words against the pattern. It is one
+ngspice run at tt, 1.80 V and 27 C of about 4 minutes on one core, and it prints nothing until the words at its end:
 
 ```
 make read
