@@ -135,8 +135,11 @@ file delete -force trip_session.log
 
 # The 500 ohm and 5 kohm reads are the first read after a wake, as at power-up, and the search reads start idle.
 # Each read must end by the edge after its own, so dvalid has to rise within 50 ns of the read edge.
-# The largest step stays at the print step, because 0.2 ns already moves a trip point by one bisection step at 125 C.
-set timing [list step 0.1e-9 largest 0.1e-9 stop 50e-9 margin_stop 252e-9 margin_params {wake 1} search_params {wake 0}]
+# The search keeps its largest step at the print step, because 0.2 ns already moves a trip point by one bisection
+# step at 125 C. The two margin reads only have to read right, and at 0.3 ns they read as at 0.1 ns at every corner
+# of the drawn channel's bench, with dvalid within 0.2 ns.
+set timing [list step 0.1e-9 largest 0.1e-9 margin_largest 0.3e-9 stop 50e-9 margin_stop 252e-9 \
+    margin_params {wake 1} search_params {wake 0}]
 set search [expr {[lindex $argv 0] ne "margin"}]
 if {[catch {trip::[expr {$search ? "find" : "check"}] trip.sp vdd $vdd {*}$timing log trip_session.log} result]} {
     fail $result
