@@ -47,8 +47,8 @@ cdvalid dvalid 0 5f
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
-* a largest step of 0.5 ns lowers the bitline peak at ff, 1.60 V, 125 C by 3 mV
-tran 0.1n 1100n 0 0.3n
+* the largest step stays at the print step, because at 0.2 ns the bitline peak at ss, 1.60 V, -40 C drops by 3 mV
+tran 0.1n 1100n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

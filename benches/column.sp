@@ -71,8 +71,8 @@ cdvalid dvalid 0 5f
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(bl)
 save v(xcolumn.xw0b0.fuse) v(xcolumn.xw1b0.fuse) v(xcolumn.xw2b0.fuse) v(xcolumn.xw3b0.fuse) v(xcolumn.xw4b0.fuse) v(xcolumn.xw5b0.fuse) v(xcolumn.xw6b0.fuse) v(xcolumn.xw7b0.fuse) v(xcolumn.xw8b0.fuse) v(xcolumn.xw9b0.fuse) v(xcolumn.xw10b0.fuse) v(xcolumn.xw11b0.fuse) v(xcolumn.xw12b0.fuse) v(xcolumn.xw13b0.fuse) v(xcolumn.xw14b0.fuse) v(xcolumn.xw15b0.fuse)
-* a largest step of 0.5 ns clips the fuse-voltage peaks at the wordline edges by up to 20 mV
-tran 0.1n 1100n 0 0.3n
+* the largest step stays at the print step, because at 0.2 ns the fuse-voltage peaks at the wordline edges move by up to 30 mV
+tran 0.1n 1100n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0)
