@@ -46,43 +46,11 @@ cdvalid dvalid 0 5f
 
 .control
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
-* the largest step stays at the print step, because at 0.2 ns the bitline peak at ss, 1.60 V, -40 C drops by 3 mV
-tran 0.1n 1100n 0 0.1n
+* this bench judges the reads only, so it runs at a largest step of 0.3 ns, where every read is the same as at the
+* print step; the bitline peaks need 0.1 ns and are measured by the column bench
+tran 0.1n 1100n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-* highest bitline voltage, an upper bound of every fuse voltage in the array
-meas tran bl_max0 max v(bl0)
-meas tran bl_max1 max v(bl1)
-meas tran bl_max2 max v(bl2)
-meas tran bl_max3 max v(bl3)
-meas tran bl_max4 max v(bl4)
-meas tran bl_max5 max v(bl5)
-meas tran bl_max6 max v(bl6)
-meas tran bl_max7 max v(bl7)
-let bl_v_max = bl_max0
-if bl_max1 > bl_v_max
-  let bl_v_max = bl_max1
-end
-if bl_max2 > bl_v_max
-  let bl_v_max = bl_max2
-end
-if bl_max3 > bl_v_max
-  let bl_v_max = bl_max3
-end
-if bl_max4 > bl_v_max
-  let bl_v_max = bl_max4
-end
-if bl_max5 > bl_v_max
-  let bl_v_max = bl_max5
-end
-if bl_max6 > bl_v_max
-  let bl_v_max = bl_max6
-end
-if bl_max7 > bl_v_max
-  let bl_v_max = bl_max7
-end
-print bl_v_max
 .endc
 .end
