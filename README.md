@@ -138,18 +138,35 @@ of the specification is built, its last line is `SIGNOFF OPEN`, and `signoff/pen
 
 ## Simulation time
 
-CPU time of each bench in the whole sign-off run behind the table above, from the logs of that run
-(`tclsh scripts/bench_times.tcl build/signoff/pistil_fuse`), on 8 cores. The run took 33 min 24 s of wall time and
-244 CPU minutes. One of its 80 trip samples stopped early on an error of the bench's start state, which has since been
-fixed, so the trip bench takes slightly longer now. CI prints both times for its own run.
+Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
+its figures. Each step was chosen against a run of the same bench at the print step of 0.1 ns, at every point that
+sign-off runs it at: the coarsest of 0.5, 0.3 and 0.2 ns was kept whose reads were all identical and whose figures
+moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. Even at 0.2 ns the bitline and
+fuse-voltage peaks at the wordline edges and some trip points at 125 C moved by more than that, so the array, column
+and trip benches keep the print step.
 
-| Bench | Runs | CPU time |
-|---|---|---|
-| array | 11 | 102 min |
-| trip | 80 | 49 min |
-| access | 10 | 31 min |
-| supply | 5 | 28 min |
-| column | 10 | 28 min |
-| slowclock | 2 | 8 min |
-| loop | 5 | 6 s |
-| mirror | 5 | 7 s |
+The ledger comes from three runs on five cores of a machine shared with other work, with the CPU time of each bench
+summed from the run's logs by `tclsh scripts/bench_times.tcl`:
+
+- before: `signoff sim signoff/pistil_fuse.toml BENCH` of each bench at the sign-off's points, on commit 8c804ff, four
+  runs at a time.
+- B: `signoff run signoff/pistil_fuse.toml -j 5` on commit 37e7a42, whose benches are those of today except that the
+  array and column benches ran at 0.3 ns. It took 32 min of wall time.
+- C: the same on commit 889a93a, which took 58 min of wall time because another sign-off run shared the cores from
+  its eighth minute on. Its array and column times are high for that reason: the five array runs that had the cores
+  to themselves took 7 min each.
+
+| Bench | Runs | Simulated time of a run | Largest step | CPU time | Run | Before |
+|---|---|---|---|---|---|---|
+| array | 11 | 1100 ns | 0.1 ns | 95 min | C | 102 min |
+| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns | 79 min | B | 71 min |
+| column | 10 | 1100 ns | 0.1 ns | 31 min | C | 25 min |
+| supply | 5 | 850 ns | 0.3 ns | 10 min | B | 26 min |
+| access | 10 | 320 ns | 0.3 ns | 10 min | B | 34 min |
+| slowclock | 2 | 620 ns | 0.5 ns | 1.6 min | B | 9.9 min |
+| loop | 5 | ac analyses | | 8 s | B | |
+| mirror | 5 | dc sweep | | 15 s | B | |
+
+With the array and column benches at their uncontended rate (about 79 and 21 min), the benches take about 200 CPU
+minutes. At the rate of the earlier whole run on 8 cores (244 CPU minutes in 33 min 24 s of wall time) that is about
+27 min. CI prints both times for its own run, and the ledger will take its figures from the CI log of the last run.
