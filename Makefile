@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout test read signoff clean
+.PHONY: all netlists layout test read crossings signoff clean
 
 all: netlists layout
 
@@ -33,6 +33,18 @@ read: netlists
 	@echo "read: the array bench at tt, 1.80 V, 27 C (wake, 16 reads at 20 MHz, power-down), one ngspice run of about 4 min on one core; the 16 words follow when it ends"
 	$(SIGNOFF) sim $(CONFIG) array --corner tt --at vdd=1.8 --at temp=27
 	@cat build/signoff/pistil_fuse.sim.array/spec/array/*/post.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside sign-off
+CROSSINGS = crossings/pistil_fuse.toml
+CROSSING_CORNERS = ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot
+CROSSING_RUN = $(SIGNOFF) sim $(CROSSINGS) mirror loop margin access --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+JOBS ?= 4
+
+crossings: netlists
+	@echo "crossings: 4 benches at 7 crossings, about 15 CPU min in all"
+	$(CROSSING_RUN)
+	$(TCLSH) scripts/crossings.tcl build/crossings $(CROSSINGS) signoff/pistil_fuse.limits.toml doc/crossings.md \
+		"$(CROSSING_RUN)" "$$(git describe --always --dirty)"
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

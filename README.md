@@ -124,13 +124,23 @@ ngspice run at tt, 1.80 V and 27 C of about 4 minutes on one core, and it prints
 make read
 ```
 
-The project's own tests (the trip finder, the phase-margin and read checkers, and the array generator's check):
+The project's own tests (the trip finder, the phase-margin and read checkers, the crossings page writer and the array
+generator's check):
 
 ```
 make test
 ```
 
 `make signoff` runs the whole sign-off, as CI does, and `.ci/run` is the CI script.
+
+The shortest bench of each block also runs at the crossings of the specification's ranges that the sign-off corners
+leave out (slow and cold at both supply ends, fast and hot at low supply, passives against transistors). This run is
+outside sign-off and CI. It takes about 15 CPU minutes, four runs at a time (set `JOBS` to change that), and
+rewrites the Crossings document in `doc/` from its results:
+
+```
+make crossings
+```
 
 The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl and the SKY130 kit under
 `$PDK_ROOT`. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until every part
