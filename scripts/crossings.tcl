@@ -9,11 +9,14 @@ proc fail {text} {
 
 # blocks, shown figures and the bench whose rows apply, for each bench of the crossings
 set benches {
-    mirror {blocks {fvf_clamp boost_mirror} figures {copy_error_fuse_pct copy_error_ref_pct copy_error_pct} rows mirror}
+    mirror {blocks {fvf_clamp boost_mirror} figures {vbl copy_error_fuse_pct copy_error_ref_pct copy_error_pct} rows mirror}
     loop {blocks {fvf_clamp boost_mirror boost_amp} figures {fvf_pm_deg boost_pm_deg} rows loop}
     margin {blocks {sense_latch ref_branch read_timer} figures {reads_ok} rows trip}
     access {blocks {row_decoder wl_driver bias_gen supply_switch read_timer} figures {access_ns reads errors} rows access}
 }
+
+# units of the figures that no row gives one
+set units {vbl V copy_error_fuse_pct % copy_error_ref_pct %}
 
 # the project's own bar on a read bench: every word read right
 set own {errors {max 0 unit bits about "bits misread"}}
@@ -143,11 +146,12 @@ proc bars {bench figure} {
 
 set text {}
 set misses {}
+set stretches {}
 foreach {bench about} $benches {
     set figure_names [dict get $about figures]
     set labels {}
     foreach figure $figure_names {
-        set label $figure
+        set label [expr {[dict exists $units $figure] ? "$figure ([dict get $units $figure])" : $figure}]
         foreach row [bars $bench $figure] {
             if {[dict exists $row unit] && [dict get $row unit] ne ""} {
                 set label "$figure ([dict get $row unit])"
@@ -184,7 +188,9 @@ foreach {bench about} $benches {
                 set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
                 set word [expr {$stretch ? "stretch missed" : "missed"}]
                 lappend status "$word [dict get $row name] ([limit_text $row])"
-                if {!$stretch} {
+                if {$stretch} {
+                    dict lappend stretches [dict get $row name] $name
+                } else {
                     lappend misses "$bench at $name: [dict get $row name] missed, $figure = [format %.4g $value] ([limit_text $row])"
                 }
             }
@@ -218,6 +224,9 @@ foreach miss $misses {
 }
 if {$misses ne {}} {
     lappend page ""
+}
+dict for {row where} $stretches {
+    lappend page "The stretch row $row is missed at [join $where {, }]." ""
 }
 set stream [open $output w]
 puts -nonewline $stream [join [concat $page $text] \n]
