@@ -162,9 +162,9 @@ summed from the run's logs by `tclsh scripts/bench_times.tcl`:
   runs at a time.
 - B: `signoff run signoff/pistil_fuse.toml -j 5` on commit 37e7a42, whose benches are those of today except that the
   array and column benches ran at 0.3 ns. It took 32 min of wall time.
-- C: the same on commit 889a93a, which took 58 min of wall time because another sign-off run shared the cores from
-  its eighth minute on. Its array and column times are high for that reason: the five array runs that had the cores
-  to themselves took 7 min each.
+- C: the same on commit 889a93a, which took 58 min of wall time because other simulations shared the cores from its
+  eighth minute on. Its array and column times are high for that reason: the five array runs of its first seven
+  minutes took 7 min each, the other six 10 min each.
 
 | Bench | Runs | Simulated time of a run | Largest step | CPU time | Run | Before |
 |---|---|---|---|---|---|---|
