@@ -118,7 +118,7 @@ sequencer that samples at that edge sees them at any clock up to 20 MHz.
 ## Running it
 
 The main job is the typical read of the whole array, which prints each of the 16 words against the pattern. It is one
-ngspice run at tt, 1.80 V and 27 C of about 4 minutes on one core, and it prints nothing until the words at its end:
+ngspice run at tt, 1.80 V and 27 C of about 7 minutes on one core, and it prints nothing until the words at its end:
 
 ```
 make read
