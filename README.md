@@ -36,37 +36,35 @@ compares the two sense nodes. An intact fuse (about 400 ohm) reads 0 and a blown
 
 ## Results
 
-Every figure below is from the schematic netlists, since no layout is drawn yet. The figures of the trip rows come
-from `signoff sim signoff/pistil_fuse.toml trip --corner ss` (40 mismatch samples at each temperature), the others from
-the whole `signoff run signoff/pistil_fuse.toml`, both on the design as committed with this table. A corner named
-with a temperature is that corner's process and supply at the temperature that the row asks for.
+The figures come from two whole sign-off runs. The schematic column is `signoff run signoff/pistil_fuse.toml -j 5` on
+commit 889a93a, with sense_channel as its schematic. The drawn column is the CI run on commit 4bcbab6, in which every
+bench that holds the channel simulates its layout, extracted for capacitance; the loop bench breaks the loops at cell
+ports and so runs on the schematic leaves in both. A corner named with a temperature is that corner's process and
+supply at the temperature that the row asks for.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Schematic | Drawn channel | Status |
 |---|---|---|---|---|
-| pattern_typical, bits misread | 0 | 0 | tt, 1.80 V, 27 C | met |
-| pattern_low_supply, bits misread | 0 | 0 | all five corners at 1.60 V, -40 C and 125 C | met |
-| fuse_voltage | 0.25 V | 0.162 V | ss, 1.60 V, 125 C | met |
-| powerdown_current | 5 uA | 2.24 uA | ff, 1.98 V, 125 C | met for the macro; the sequencer is not built yet |
-| read_current | 5 mA | 1.57 mA | tt, 1.80 V, 27 C | met |
-| copy_error | 1% | 0.314% | ff, 1.60 V, 125 C | met |
-| read_margin | 1 | 1 in all 80 samples | ss, 1.60 V, -40 C and 125 C, 40 samples each | met |
-| trip_spread, sigma/mean | 0.0833 | 0.0556 (0.0391 at -40 C) | ss, 1.60 V, 125 C, 40 samples | met |
-| trip_spread_stretch, sigma/mean | 0.05 | 0.0556 | ss, 1.60 V, 125 C, 40 samples | missed (stretch), met at -40 C |
-| access_time | 40 ns | 26.6 ns | ss, 1.60 V, -40 C | met |
-| access_time_stretch | 20 ns | 26.6 ns | ss, 1.60 V, -40 C | missed (stretch) |
-| fvf_stability, phase margin | 45 deg | 71.1 deg | ss, 1.60 V, -40 C | met |
-| boost_stability, phase margin | 45 deg | 65.7 deg | fs, 1.60 V, -40 C | met |
-| model_agreement | 10% | none | | pending, the model is not built yet |
-| sequencer_bench, failures | 0 | none | | pending, the sequencer is not built yet |
-| sequencer_reset, unknown outputs | 0 | none | | pending, the sequencer is not built yet |
-| flow_violations | 0 | none | | pending, the flow script is not built yet |
-| slack_slow | 0 ns | none | | pending, the flow script is not built yet |
-| slack_fast | 0 ns | none | | pending, the flow script is not built yet |
-| slow_clock_read, bits misread at 5 MHz (the project's own row) | 0 | 0 | tt, 1.80 V, 27 C and ss, 1.60 V, -40 C | met |
+| pattern_typical, bits misread | 0 | 0 at tt | 112 at tt | open: reads end without dvalid from word 2 on |
+| pattern_low_supply, bits misread | 0 | 0 at all ten points | 72 to 120 at eight points, 0 at ss | open, same cause |
+| fuse_voltage | 0.25 V | 0.161 V at ss, 125 C | 0.184 V at tt, 125 C | met |
+| powerdown_current | 5 uA | 1.71 uA at ff | 0.96 uA at ff | met for the macro; the sequencer is not built yet |
+| read_current | 5 mA | 1.57 mA at tt | 1.55 mA at tt | met |
+| copy_error | 1% | 0.371% at ff | 0.353% at ff | met |
+| read_margin | 1 | 1 in all 80 samples | 1 in 79 samples, sample 21 at -40 C gave no figure | open |
+| trip_spread, sigma/mean | 0.0833 | 0.0688 at 125 C, 0.0432 at -40 C | 0.101 at -40 C over 8 samples (`signoff sim`) | open |
+| access_time | 40 ns | 26.8 ns at ss, -40 C | no figure at three points | open, same cause as the pattern rows |
+| fvf_stability, phase margin | 45 deg | 71.1 deg at ss | schematic leaves | met |
+| boost_stability, phase margin | 45 deg | 65.7 deg at fs | schematic leaves | met |
+| slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | 0 at tt and ss | met |
+| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 35.5 ns at ff, in the drawn run beside the drawn channel | 42.5 ns at ff | met |
+| sense_step_overshoot (own row) | 10% | 0.83% at ss, in the same way | 1.0% at ss | met |
+| channel_read_margin, drawn channel alone | 1 | | 1 at all ten points (`signoff run signoff/sense_channel.toml`, PASS) | met |
+| model_agreement, sequencer rows, flow rows | | | | pending, not built yet |
 
-The mean trip resistance, select device included, is 2219 ohm at -40 C and 2444 ohm at 125 C (ss, 1.60 V). The
-access time is 21.3 ns at tt and -40 C and 18.1 ns at ff and -40 C. The stretch limit of 20 ns is met at ff at both
-temperatures and at tt and fs at 125 C, and missed at the other six points, by up to 6.6 ns at ss, 1.60 V, -40 C.
+The power-down current is read 318 to 418 ns after en falls, while it is still rising at ff, 125 C (1.20, 1.49, 1.60
+and 1.71 uA in successive 100 ns windows on the schematic), so the figure is below the settled leakage. The stretch
+rows are missed: the access time of 20 ns at six of the ten points on the schematic, and the trip spread of 0.05 at
+125 C. The drawn channel is 80 um by 197 um (15,758 um2) and passes DRC and LVS.
 
 ## Ports of fuse_core
 
@@ -182,32 +180,32 @@ of the specification is built, its last line is `SIGNOFF OPEN`, and `signoff/pen
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
 its figures. Each step was chosen against a run of the same bench at the print step of 0.1 ns, at every point that
 sign-off runs it at: the coarsest of 0.5, 0.3 and 0.2 ns was kept whose reads were all identical and whose figures
-moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. Even at 0.2 ns the bitline and
-fuse-voltage peaks at the wordline edges and some trip points at 125 C moved by more than that, so the array, column
-and trip benches keep the print step.
+moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. The column bench and the trip search
+keep the print step, since even at 0.2 ns the fuse-voltage peaks at the wordline edges and some trip points at 125 C
+moved by more than that. The array bench judges its reads only, which were identical at 0.3 ns at all eleven points,
+so it runs at 0.3 ns and leaves the bitline peaks to the column bench. The trip bench's two margin reads run at 0.3 ns,
+where the drawn channel's bench read alike at every point with dvalid within 0.2 ns.
 
-The ledger comes from three runs on five cores of a machine shared with other work, with the CPU time of each bench
-summed from the run's logs by `tclsh scripts/bench_times.tcl`:
+The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
+That is the wall time of each ngspice run, so it counts any wait for a core. Before is `signoff sim` of each bench at
+the sign-off's points on commit 8c804ff (schematic, four runs at a time). Schematic is `signoff run
+signoff/pistil_fuse.toml -j 5` on commit 37e7a42 (trip, access, supply, slowclock) and 889a93a (array and column at
+0.1 ns, with other work on the machine from its eighth minute). Drawn is the CI run on commit 4bcbab6, with the
+extracted channel in every channel bench and other simulations on the machine for its first 25 minutes.
 
-- before: `signoff sim signoff/pistil_fuse.toml BENCH` of each bench at the sign-off's points, on commit 8c804ff, four
-  runs at a time.
-- B: `signoff run signoff/pistil_fuse.toml -j 5` on commit 37e7a42, whose benches are those of today except that the
-  array and column benches ran at 0.3 ns. It took 32 min of wall time.
-- C: the same on commit 889a93a, which took 58 min of wall time because other simulations shared the cores from its
-  eighth minute on. Its array and column times are high for that reason: the five array runs of its first seven
-  minutes took 7 min each, the other six 10 min each.
-
-| Bench | Runs | Simulated time of a run | Largest step | CPU time | Run | Before |
+| Bench | Runs | Simulated time of a run | Largest step | Before | Schematic | Drawn |
 |---|---|---|---|---|---|---|
-| array | 11 | 1100 ns | 0.1 ns | 95 min | C | 102 min |
-| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns | 79 min | B | 71 min |
-| column | 10 | 1100 ns | 0.1 ns | 31 min | C | 25 min |
-| supply | 5 | 850 ns | 0.3 ns | 10 min | B | 26 min |
-| access | 10 | 320 ns | 0.3 ns | 10 min | B | 34 min |
-| slowclock | 2 | 620 ns | 0.5 ns | 1.6 min | B | 9.9 min |
-| loop | 5 | ac analyses | | 8 s | B | |
-| mirror | 5 | dc sweep | | 15 s | B | |
+| array | 11 | 1100 ns | 0.3 ns | 102 min | 46 min (at 0.3 ns, 37e7a42) | 163 min |
+| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 71 min | 79 min | 100 min |
+| column | 10 | 1100 ns | 0.1 ns | 25 min | 31 min | 54 min |
+| supply | 5 | 850 ns | 0.3 ns | 26 min | 10 min | 20 min |
+| access | 10 | 320 ns | 0.3 ns | 34 min | 10 min | 19 min |
+| slowclock | 2 | 620 ns | 0.5 ns | 9.9 min | 1.6 min | 3.7 min |
+| step | 5 | 450 ns | 0.1 ns | | | 55 s |
+| loop, mirror | 10 | ac and dc | | | 23 s | 28 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | | | 5.2 min |
 
-With the array and column benches at their uncontended rate (about 79 and 21 min), the benches take about 200 CPU
-minutes. At the rate of the earlier whole run on 8 cores (244 CPU minutes in 33 min 24 s of wall time) that is about
-27 min. CI prints both times for its own run, and the ledger will take its figures from the CI log of the last run.
+The CI run took 47 min 27 s of wall time, 46 min 17 s of it for the macro's configuration and 61 s for the drawn
+channel's, over the 30-minute aim. An array run on the drawn channel took about 15 minutes in that run, with other
+work beside it, against 4 minutes on the schematic at the same step, so the extraction, not the benches, sets the time
+now; `signoff/pending` keeps the item open. CI prints both times for its own run.

@@ -8,6 +8,5 @@ cascode devices and their drops) and about 10 fF between ga and the bitline, so 
 
 The bitline tracks of the legs now sit next to the reference bitline and a supply track, away from the ga and ds
 tracks, and its metal4 spine lies between two bias lines. This cut the wiring coupling to ga from 10 fF to 6 fF; the
-coupling to ds is in the cascodes themselves and stays. The peak is inside the 0.25 V limit at every corner of the
-column bench (0.183 V at ss, 1.60 V, 125 C and 0.174 V at ff, 1.98 V, 125 C in `signoff sim signoff/pistil_fuse.toml
-column` on the extracted channel), so no circuit change was made.
+coupling to ds is in the cascodes themselves and stays. The peak is inside the 0.25 V limit at every point of the
+column bench, at most 0.184 V at tt, 1.80 V, 125 C in the CI run on commit 4bcbab6, so no circuit change was made.

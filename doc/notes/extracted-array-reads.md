@@ -1,0 +1,14 @@
+# Array reads on the extracted channel
+
+The first whole sign-off with the drawn channel in every channel bench (CI on commit 4bcbab6) failed the array
+bench at 9 of its 11 points. At tt, 1.80 V, 27 C words 0 and 1 read right, word 2 read right without dvalid, and every
+later read ended by the time-out with dout at 0, so 112 of 128 bits were wrong. The same happened at ff, sf, fs and tt
+at both temperatures (72 to 120 bits), while ss read every bit right at -40 C and 125 C. The access bench gave no
+access time at tt, 125 C and two more points for the same reason, and one trip sample (ss, -40 C, sample 21) ended its
+search read at 2033 ohm without dvalid. The column bench, which holds one extracted channel, read every bit right at
+every corner.
+
+The same commit dropped the 50 fF wire estimates of the ten nets that run across all eight columns from fuse_core,
+since each drawn channel carries its share of those buses. They were also the only load on sae, rel and kick beyond
+the channels' own, and the column bench, which keeps its bench wires on those nets, reads right. The cause is not
+found yet; the first check is the array bench at tt with the wire estimates back in fuse_core.
