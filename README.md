@@ -147,7 +147,7 @@ the schematic's 133.9 um.
 ## Running it
 
 The main job is the typical read of the whole array, which prints each of the 16 words against the pattern. It is one
-ngspice run at tt, 1.80 V and 27 C of about 7 minutes on one core, and it prints nothing until the words at its end:
+ngspice run at tt, 1.80 V and 27 C of about 6 minutes on one core, and it prints nothing until the words at its end:
 
 ```
 make read
@@ -207,5 +207,6 @@ extracted channel in every channel bench and other simulations on the machine fo
 
 The CI run took 47 min 27 s of wall time, 46 min 17 s of it for the macro's configuration and 61 s for the drawn
 channel's, over the 30-minute aim. An array run on the drawn channel took about 15 minutes in that run, with other
-work beside it, against 4 minutes on the schematic at the same step, so the extraction, not the benches, sets the time
-now; `signoff/pending` keeps the item open. CI prints both times for its own run.
+work beside it, and 6.3 minutes alone (three runs of `signoff sim signoff/pistil_fuse.toml array --corner tt`),
+against 4.2 minutes on the schematic at the same step, so the extraction, not the benches, sets the time now;
+`signoff/pending` keeps the item open. CI prints both times for its own run.

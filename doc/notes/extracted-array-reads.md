@@ -10,5 +10,7 @@ every corner.
 
 The same commit dropped the 50 fF wire estimates of the ten nets that run across all eight columns from fuse_core,
 since each drawn channel carries its share of those buses. They were also the only load on sae, rel and kick beyond
-the channels' own, and the column bench, which keeps its bench wires on those nets, reads right. The cause is not
-found yet; the first check is the array bench at tt with the wire estimates back in fuse_core.
+the channels' own, and the column bench, which keeps its bench wires on those nets, reads right. With the wire
+estimates back in fuse_core, the array bench at tt still misread 112 bits, and 104 and 120 at -40 C and 125 C
+(`signoff sim signoff/pistil_fuse.toml array --corner tt` on a copy of commit 4bcbab6 with the fuse_core of commit
+3ea65cd), so they are not the cause. The cause is not found yet.
