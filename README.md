@@ -208,5 +208,5 @@ extracted channel in every channel bench and other simulations on the machine fo
 The CI run took 47 min 27 s of wall time, 46 min 17 s of it for the macro's configuration and 61 s for the drawn
 channel's, over the 30-minute aim. An array run on the drawn channel took about 15 minutes in that run, with other
 work beside it, and 6.3 minutes alone (three runs of `signoff sim signoff/pistil_fuse.toml array --corner tt`),
-against 4.2 minutes on the schematic at the same step, so the extraction, not the benches, sets the time now;
+against 4.2 minutes on the schematic at the same step, so the extraction adds about half to each array run;
 `signoff/pending` keeps the item open. CI prints both times for its own run.
