@@ -14,3 +14,10 @@ the channels' own, and the column bench, which keeps its bench wires on those ne
 estimates back in fuse_core, the array bench at tt still misread 112 bits, and 104 and 120 at -40 C and 125 C
 (`signoff sim signoff/pistil_fuse.toml array --corner tt` on a copy of commit 4bcbab6 with the fuse_core of commit
 3ea65cd), so they are not the cause. The cause is not found yet.
+
+A probe of the CI's array deck at tt (done of each column, sae and rel, saved to 450 ns) shows where it breaks. In
+the reads of word 0 (every cell intact) and word 1 (every cell blown) all eight columns raised done about 4 ns after
+sae. In the read of word 2 (01010101) the four columns with a blown cell raised done about 6 ns after sae, and the
+four with an intact cell never did, so the read ended by the time-out. The column bench, whose one channel reads
+intact and blown cells in turn, does not show it, so the next step is a probe of the sense nodes and latch outputs of
+an intact column in that read.
