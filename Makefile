@@ -34,7 +34,7 @@ test: netlists
 
 # typical read of the whole array, each word against the pattern
 read: netlists layout
-	@echo "read: the array bench at tt, 1.80 V, 27 C (wake, 16 reads at 20 MHz, power-down), one ngspice run of about 6 min on one core, on the drawn channel; the 16 words follow when it ends"
+	@echo "read: the array bench at tt, 1.80 V, 27 C (wake, 16 reads at 20 MHz), one ngspice run of about 4 min on one core, on the drawn channel; the 16 words follow when it ends"
 	$(SIGNOFF) sim $(CONFIG) array --corner tt --at vdd=1.8 --at temp=27
 	@cat build/signoff/pistil_fuse.sim.array/spec/array/*/post.log
 

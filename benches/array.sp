@@ -1,4 +1,4 @@
-array read of the fixed pattern: wake from power-down, 16 reads at 20 MHz, power-down
+array read of the fixed pattern: wake from power-down, 16 reads at 20 MHz
 
 .include ../cells/sense_channel.spice
 .include ../cells/fuse_core.spice
@@ -13,7 +13,7 @@ iiref vbias iref 10u
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 0 2n 0 2.5n {vdd} 1032n {vdd} 1032.5n 0)
+ven en_src 0 pwl(0 0 2n 0 2.5n {vdd})
 vrd rd_src 0 pwl(0 0 180n 0 180.5n {vdd} 980n {vdd} 980.5n 0)
 va0 a0_src 0 pulse(0 {vdd} 230n 0.5n 0.5n 49.5n 100n)
 va1 a1_src 0 pulse(0 {vdd} 280n 0.5n 0.5n 99.5n 200n)
@@ -48,7 +48,7 @@ cdvalid dvalid 0 5f
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 * this bench judges the reads only, so it runs at a largest step of 0.3 ns, where every read is the same as at the
 * print step; the bitline peaks need 0.1 ns and are measured by the column bench
-tran 0.1n 1100n 0 0.3n
+tran 0.1n 1010n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

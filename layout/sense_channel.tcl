@@ -125,10 +125,10 @@ proc draw_legs {x y} {
 
     # channels and rows, bottom up
     set stack {
-        channel base {join vss vdd en rel nbias kick vclamp vcasp vlim pbias enbf enbr}
+        channel base {join vss nbias vclamp vcasp vlim pbias vdd en rel kick enbf enbr}
         row nmos 6.88
         channel nup {bl rl vss gaf gar enbf enbr preslewf preslewr}
-        channel pdown {vcasp pbias rel en vlim cgf cgr}
+        channel pdown {rel en vcasp pbias vlim cgf cgr}
         row pmos 21
         channel pup {bl rl vdd dsf dsr gaf gar enbf enbr preslewf preslewr snf snr cdf cdr}
         channel mdown {gaf gar vddmf vddmr dsf dsr cdf cdr vdd}
@@ -246,7 +246,7 @@ proc draw_legs {x y} {
 
     # buses and the stubs met by the compare part
     set buses {vss vdd en rel nbias kick vclamp vcasp vlim pbias}
-    set joins {vss 1 vdd 2 en 3 rel 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+    set joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
     dict for {net jx} $joins {
         set jx [expr {$x + $jx}]
         if {$net in $buses} {
@@ -479,7 +479,7 @@ proc draw_compare {x y} {
     channel apmid [expr {$amp_row - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
     set load_row [expr {$y + 2.0}]
     channel crown [expr {$load_row + 71.6}] {snf vss snr vload}
-    channel band [expr {$y + 76.8}] {vss vdd en rel nbias {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
+    channel band [expr {$y + 76.8}] {rel en vdd nbias vss {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
     set top [expr {[lane band snr] + 1.0}]
 
     # sense loads ABBA between dummies
@@ -617,7 +617,7 @@ proc draw_compare {x y} {
     riser vss [expr {$x + 79.7}] alow band
 
     # join stubs to the top edge
-    set joins {vss 1 vdd 2 en 3 rel 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+    set joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
     dict for {net offset} $joins {
         drop [list [expr {$x + $offset}] [expr {$top - 0.2}] m2] [lane band $net]
         lappend ::reached(band,$net) [expr {$x + $offset}]
@@ -647,7 +647,7 @@ proc draw_compare {x y} {
 # metal2 stubs of both parts meet on one track per net between them
 proc join_parts {below above} {
     set y [expr {[dict get $below top] + 1.0}]
-    foreach net [lsort [dict keys [dict get $below joins]]] {
+    foreach net [dict keys [dict get $below joins]] {
         set xs [lsort -real [concat [dict get $below joins $net] [dict get $above joins $net]]]
         track $y [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
         foreach x [dict get $below joins $net] {

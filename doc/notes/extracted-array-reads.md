@@ -15,9 +15,19 @@ estimates back in fuse_core, the array bench at tt still misread 112 bits, and 1
 (`signoff sim signoff/pistil_fuse.toml array --corner tt` on a copy of commit 4bcbab6 with the fuse_core of commit
 3ea65cd), so they are not the cause. The cause is not found yet.
 
-A probe of the CI's array deck at tt (done of each column, sae and rel, saved to 450 ns) shows where it breaks. In
-the reads of word 0 (every cell intact) and word 1 (every cell blown) all eight columns raised done about 4 ns after
-sae. In the read of word 2 (01010101) the four columns with a blown cell raised done about 6 ns after sae, and the
-four with an intact cell never did, so the read ended by the time-out. The column bench, whose one channel reads
-intact and blown cells in turn, does not show it, so the next step is a probe of the sense nodes and latch outputs of
-an intact column in that read.
+A probe of the CI's array deck at tt showed where it broke. In the read of word 2 (01010101) sae rose while both
+sense nodes of every column were still near 0.05 V, below the threshold of the latch's input pair, so the latch
+only started once the nodes rose several nanoseconds later, and the intact columns never raised done before the
+time-out. The sense nodes were slow because nbias was low. After the wake nbias settles near 0.79 V; at each read it
+jumped by about 0.16 V when rel and kick rose, and fell by as much when they fell, and since the diode and the
+10 kohm filter of bias_gen pull a raised nbias down faster than iref lifts a lowered one, it sagged to 0.72 to 0.74 V
+from the second read on. Every bias of the read path is mirrored from nbias, so the boost amplifiers, the ga
+preslew and sae's ramp all slowed.
+
+The cause was the order of the full-width tracks in the drawing. nbias ran between rel and kick in the legs' bus
+channel and beside rel in the compare part's, and its 46 fF of wiring in each channel held 16 fF to rel and 8 fF to
+kick. vclamp lay beside kick (8 fF) and pbias beside rel (5 fF). The one-column benches carry one channel's share of
+this coupling, and they read right. The tracks now run as quiet bias
+lines between vss and vdd, with en, rel and kick beyond vdd, and the join stubs keep nbias away from rel. nbias
+holds less than 0.5 fF to rel and kick, and vclamp and pbias less than 1 fF. The array bench then reads every bit
+right at its three tt points (`signoff sim signoff/pistil_fuse.toml array --corner tt` on the new layout).
