@@ -50,8 +50,9 @@ rhalf half 0 1meg
 
 .control
 save v(half) v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-* a largest step of 0.5 ns moves the access time at tt, -40 C by 0.6 ns
-tran 0.1n 320n 0 0.3n
+* at a largest step of 0.3 ns the valid latch of the timer set itself at the clock edge before the first read at ff,
+* 1.98 V, 125 C on the drawn channel, which the print step does not do
+tran 0.1n 320n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -107,7 +107,9 @@ and metal4 spines between channels. `make layout` writes `build/layout/sense_cha
 `doc/sense_channel_layout.png`. The cell is 80 um wide and 197 um tall, with the legs (clamps, cascodes and the mirror
 array) above the compare part (latch, loads, trip resistor, select replica, bitline stand-in and both boost
 amplifiers). The nets shared by all eight columns (wr, rel, kick, sae, vclamp, vcasp, vlim, pbias, nbias, en, vdd,
-vss) run the full width, so channels placed side by side form the whole bus.
+vss) run the full width, so channels placed side by side form the whole bus. The bias lines run between a vss and a
+vdd track, with en, rel and kick beyond vdd, because eight columns' coupling from rel and kick otherwise pulls nbias
+down over successive reads.
 
 Every group that sets a leg's current or sense voltage holds both legs' devices in one common-centroid arrangement:
 
@@ -184,7 +186,11 @@ moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. T
 keep the print step, since even at 0.2 ns the fuse-voltage peaks at the wordline edges and some trip points at 125 C
 moved by more than that. The array bench judges its reads only, which were identical at 0.3 ns at all eleven points,
 so it runs at 0.3 ns and leaves the bitline peaks to the column bench. The trip bench's two margin reads run at 0.3 ns,
-where the drawn channel's bench read alike at every point with dvalid within 0.2 ns.
+where the drawn channel's bench read alike at every point with dvalid within 0.2 ns. The access bench went back to
+the print step on the drawn channel, where 0.3 ns let the timer's valid latch set itself before the first read at ff,
+1.98 V, 125 C. Every deck runs with ngspice's KLU solver (`options = "klu"` in the configuration), which on the drawn
+channel ran a 1100 ns array run at tt in 3 min 51 s against 5 min 46 s, and the column bench in about three quarters of
+the time, with the same reads and figures.
 
 The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
 That is the wall time of each ngspice run, so it counts any wait for a core. Before is `signoff sim` of each bench at

@@ -30,4 +30,6 @@ kick. vclamp lay beside kick (8 fF) and pbias beside rel (5 fF). The one-column 
 this coupling, and they read right. The tracks now run as quiet bias
 lines between vss and vdd, with en, rel and kick beyond vdd, and the join stubs keep nbias away from rel. nbias
 holds less than 0.5 fF to rel and kick, and vclamp and pbias less than 1 fF. The array bench then reads every bit
-right at its three tt points (`signoff sim signoff/pistil_fuse.toml array --corner tt` on the new layout).
+right at all of its points (`signoff sim signoff/pistil_fuse.toml array --corner C` for each corner, on the layout
+of commit fb27ba4; at tt with the run that ends at 1010 ns as committed, at ss, ff, sf and fs with the 1100 ns run
+before it).

@@ -1,21 +1,50 @@
 # Trip spread on the extracted channel
 
-With the drawn channel in the trip bench, the trip resistance moved up and spread far more than on the schematic. Over
-the first 8 mismatch samples at ss, 1.60 V (`signoff sim signoff/pistil_fuse.toml trip --corner ss --samples 8` on the
-extracted channel), the mean was 2446 ohm and sigma over mean 0.101 at -40 C, and 2749 ohm and 0.0745 at 125 C. The
-same 8 samples on the schematic (the same command on commit 8c804ff, before the drawing) had means of 2283 ohm and
-2508 ohm and lay within 250 ohm of each other at each temperature. The extracted samples keep their order between the
-two temperatures, so the change follows the mismatch of each sample rather than noise of the bench. At nominal ss, -40
-C the trip moved from 2259 ohm (schematic) to 2459 ohm.
+With the drawn channel in the trip bench, the trip resistance spreads far more than on the schematic. On the schematic
+sigma over mean was 0.043 at -40 C and 0.069 at 125 C over 40 samples (ss, 1.60 V). With the drawn channel, after the
+bias tracks were kept away from rel and kick (see Array reads on the extracted channel), the first 8 samples gave
+0.118 at -40 C and 0.087 at 125 C (`signoff sim signoff/pistil_fuse.toml trip --corner ss --samples 8` on commit
+fb27ba4).
 
-The extraction adds about 60 fF of wiring to each sense node and about 150 fF to each ga and ds node, and the step
-bench shows the sense node settling about 30% slower (29 ns against 22 ns at tt). sae comes from a ramp that does not
-see these loads, so the latch decides on sense nodes that are still moving, where the difference depends on how alike
-the two legs slew under mismatch.
+## Cause
 
-A later sae (ramp side 9 instead of 8, about 26% more delay) brought the 8-sample figures to a mean of 2184 ohm with
-sigma over mean 0.057 at -40 C, and 2590 ohm with 0.073 at 125 C. It was not kept: the time-out ramp then fires about
-48 ns after the clock edge at ss, 1.60 V, -40 C, so a read that times out would end after the next 20 MHz edge, and a
-shorter time-out would cut off the first read after a long idle (see Reads cut off by the time-out). The sense path
-itself must settle faster on the drawn channel, with less wiring on the sense nodes and on ga, before sae can move.
-The row trip_spread is open until then.
+The spread is in the timing of the read, not in the static match. With sae moved far later than the cycle allows
+(ramp side 11, time-out side 3), the same 8 samples at 125 C gave 0.035. The latch decides while the sense nodes are
+still rising, and how far each leg has risen at sae depends on the mismatch of its boost loop.
+
+A probe of the trip deck of two samples at ss, 1.60 V shows why the sense nodes rise late. ga and ds settle within
+about 15 ns of the edge. When ga falls, the copy device charges its drain cd while the output cascode is still off,
+so cd jumps by about 0.6 V, to 0.2 V above ds. Through the output cascode's gate capacitance this lifts cg by about
+0.2 V, the wrong way, and the boost amplifier's 10 uA tail then slews cg down at about 0.03 V/ns. Until cg comes back
+the copy device runs with about 0.1 V across it and the sense nodes stay below 0.2 V. At sae (about 26 ns after the
+edge) they are at 70% to 80% of their level, and the two legs' boost loops have not yet matched cd to ds. The
+extracted copy drain carries about 83 fF of wiring and well, and each sense node about 60 fF, where the schematic
+has neither.
+
+Near the trip point the latch can also stay metastable for more than 10 ns at ss, 1.60 V, -40 C: with 16 mV between
+the sense nodes, xa and xb sat near 0.66 V, where both cross-coupled pairs are in weak inversion, and the read ended
+by the time-out without dvalid. A search read that lands within a few ohms of the trip then gives no figure.
+
+## Attempts
+
+Each line is 8 samples at ss, 1.60 V, -40 C and 125 C, with `signoff sim ... trip --corner ss --samples 8` on a copy
+of the tree, unless it says otherwise. The copy error is the mirror bench at ff.
+
+| Change | -40 C | 125 C | Other rows |
+|---|---|---|---|
+| none (commit fb27ba4) | 0.118 | 0.087 | |
+| sae ramp side 9, time-out side 5.6 (time-out at the same time after the edge) | 0.051 | 0.080 | |
+| boost tail 20 uA (w=4) | 0.070 | 0.066 | copy error 1.31%, missed |
+| boost tail 20 uA, sae side 9, time-out side 5.6 | 0.038 | 0.054 | copy error 1.31%, missed |
+| boost tail 15 uA, sae side 9, time-out side 5.6 | 0.035 | 0.065 | copy error 0.81% |
+| whole boost amplifier scaled by 1.5, sae side 9, time-out side 5.6 | 0.033 | 0.063 | boost phase margin 51.8 deg |
+| boost tail and mirror load 15 uA, sae side 9, time-out side 5.6, 40 samples | 3 runs without a figure | 0.090 | copy error 0.44% |
+| boost tail and mirror load 20 uA | 1 run without a figure | 0.085 | copy error 0.54% |
+| low-threshold cross-coupled pairs in the latch | 0.171 | 0.135 | |
+
+None is kept. A later sae helps at both temperatures but leaves 10 ns from sae to the time-out, and near the trip
+point the latch then hangs past it. A faster boost amplifier helps the spread but costs copy error or phase margin,
+and over 40 samples it still misses at 125 C. The low-threshold latch resolves fast but its own offset dominates.
+What is left is to start each read with cg near its working level, so that cd does not jump, and to let sae track
+the sense path over temperature (the ramp's detector trips one pfet threshold below vdd, so sae comes earlier at
+125 C while the sense path is not faster there). The row trip_spread stays open.
