@@ -28,7 +28,7 @@ ra3 a3_src a3 100
 
 * bias, timing and decode as in fuse_core; the other seven done inputs follow this column
 xbias iref en vclamp vcasp vlim pbias nbias vdd vss bias_gen
-xtimer clk en rd dout_done dout_done dout_done dout_done dout_done dout_done dout_done dout_done nbias ck wlen rel kick sae dvalid vdd vss read_timer
+xtimer clk en rd dout_done dout_done dout_done dout_done dout_done dout_done dout_done dout_done nbias ck wlen rel kick track sae dvalid vdd vss read_timer
 xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
 xwl0 wlb0 wl0 vdd vss wl_driver
 xwl1 wlb1 wl1 vdd vss wl_driver
@@ -50,7 +50,7 @@ xwr wrb wr vdd vss wl_driver
 
 * the column under test, and the seven other reference replicas on wr
 xswitch en vddmf vddmr vdd vss supply_switch
-xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout0 dout_done vddmf vddmr snf snr vss vdd vss sense_channel
+xchannel bl wr rel kick track sae vclamp vcasp vlim pbias nbias en dout0 dout_done vddmf vddmr snf snr vss vdd vss sense_channel
 xcolumn bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss fuse_column
 xrefload1 vss wr vss ref_branch
 xrefload2 vss wr vss ref_branch
@@ -62,6 +62,7 @@ xrefload7 vss wr vss ref_branch
 cwire_wr wr vss 60f
 cwire_rel rel vss 50f
 cwire_kick kick vss 50f
+cwire_track track vss 50f
 cwire_sae sae vss 50f
 
 * sequencer inputs as load

@@ -17,7 +17,7 @@ iref vdd iref 10u
 
 * bias and the channel, vload open
 xbias iref en vclamp vcasp vlim pbias nbias vdd 0 bias_gen
-xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vload vdd 0 sense_channel
+xchannel bl wr rel kick rel sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vload vdd 0 sense_channel
 
 * cell at the trip resistance, bitline wire, reference select gate on
 rcell bl cell 2000

@@ -147,7 +147,7 @@ rwr wlin wr 1k
 iiref_@ vdd iref_@ 10u
 xbias_@ iref_@ en vclamp_@ vcasp_@ vlim_@ pbias_@ nbias_@ vdd 0 bias_gen
 xswitch_@ en vddmf_@ vddmr_@ vdd 0 supply_switch
-xchannel_@ bl_@ wr rel kick sae vclamp_@ vcasp_@ vlim_@ pbias_@ nbias_@ en dout_@ done_@ vddmf_@ vddmr_@ snf_@ snr_@ 0 vdd 0 @cell
+xchannel_@ bl_@ wr rel kick rel sae vclamp_@ vcasp_@ vlim_@ pbias_@ nbias_@ en dout_@ done_@ vddmf_@ vddmr_@ snf_@ snr_@ 0 vdd 0 @cell
 rcell_@ bl_@ cell_@ 2000
 xselect_@ cell_@ wl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 cbl_@ bl_@ 0 0.15p

@@ -67,14 +67,14 @@ ra3 a3 vss 100
 
 * bias, timing and decode; the other seven done inputs follow this column
 xbias iref en vclamp vcasp vlim pbias nbias vdd vss bias_gen
-xtimer clk en rd done done done done done done done done nbias ck wlen rel kick sae dvalid vdd vss read_timer
+xtimer clk en rd done done done done done done done done nbias ck wlen rel kick track sae dvalid vdd vss read_timer
 xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
 xwl0 wlb0 wl0 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
 * column under test
 xswitch en vddmf vddmr vdd vss supply_switch
-xchannel bl wr rel kick sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vss vdd vss sense_channel
+xchannel bl wr rel kick track sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vss vdd vss sense_channel
 
 * cell under test, a bench resistor in place of the strip and the select device of fuse_bit
 vcell bl cell 0
@@ -120,6 +120,7 @@ xrefload7 vss wr vss ref_branch
 * wires of the timing lines, and the sequencer inputs
 cwire_rel rel vss 50f
 cwire_kick kick vss 50f
+cwire_track track vss 50f
 cwire_sae sae vss 50f
 cdout dout vss 5f
 cdvalid dvalid vss 5f

@@ -93,7 +93,7 @@ XB1 detect tripb vdd vss read_timer_inv
 XB2 tripb trip vdd vss read_timer_inv
 .ends read_timer_ramp
 
-.subckt read_timer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel kick sae dvalid vdd vss
+.subckt read_timer clk en rd done0 done1 done2 done3 done4 done5 done6 done7 nbias ck wlen rel kick track sae dvalid vdd vss
 
 * enables
 XENB en enb vdd vss read_timer_inv
@@ -136,6 +136,14 @@ XRK rel kicktrip nbias vdd vss read_timer_ramp side=4.3 pre=2
 XKI kicktrip kicktripb vdd vss read_timer_inv
 XKN rel kicktripb kickb vdd vss read_timer_nand2
 XKO kickb kick vdd vss read_timer_buffer
+
+* boost loops track
+* the boost amplifiers keep the copy drain on ds and cg on their mirror node until ds has risen to its level in the
+* read; released at rel, they had to lift cg with ds and slew it back, and the sense nodes rose late
+* side 5.6 releases them about 13 ns after rel and 10 ns before sae at ss, 1.60 V, -40 C
+XRB rel tracktrip nbias vdd vss read_timer_ramp side=5.6 pre=2
+XBN rel tracktrip trackb vdd vss read_timer_nand2
+XBO trackb track vdd vss read_timer_buffer
 
 * sense enable from the bias-tracking ramp
 * side 8 puts sae about 24 ns after wlen at ss, 1.60 V, -40 C with all eight columns reading; the delay scales with side squared

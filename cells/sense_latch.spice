@@ -11,8 +11,10 @@ XM3 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.5
 * cross-coupled pair at L=0.3, its offset is divided by the input pair's gain
 XM4 xa xb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM5 xb xa db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM6 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM7 xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* pfets LVT at their shortest length; with standard pfets both pairs sat in weak inversion near 0.65 V at ss, 1.60 V,
+* -40 C and held xa and xb there for more than 18 ns with 20 mV between the inputs
+XM6 xa xb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM7 xb xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * precharge while sae is low
 * 1 um restores the outputs within a nanosecond after sae falls

@@ -439,9 +439,9 @@ proc draw_amp {x side pair_row amp_row} {
         XM3 pfet_01v8_lvt {w 2 l 1}    [list s vdd band d $mirror apmid g $mirror apmid] 2.5 \
         XM4 pfet_01v8_lvt {w 2 l 1}    [list s vdd band d $cg apmid g $mirror apmid] 2.4 \
         XM6 pfet_01v8     {w 1 l 0.15} [list s vdd band d $cg apmid g en band]       2.4 \
-        XM7 pfet_01v8_lvt {w 1 l 0.35} [list s $ds apmid d $cd apmid g rel band]     1.29 \
+        XM7 pfet_01v8_lvt {w 1 l 0.35} [list s $ds apmid d $cd apmid g track band]     1.29 \
         -   tap           n            [list $ds apmid]                              2.51 \
-        XM8 pfet_01v8_lvt {w 1 l 0.35} [list s $cg apmid d $mirror apmid g rel band] 1.29 \
+        XM8 pfet_01v8_lvt {w 1 l 0.35} [list s $cg apmid d $mirror apmid g track band] 1.29 \
         -   tap           n            [list $cg apmid]                              0 \
     ] {
         place_entry amp$side$name $model $cursor $amp_row $size $ends
@@ -479,7 +479,7 @@ proc draw_compare {x y} {
     channel apmid [expr {$amp_row - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
     set load_row [expr {$y + 2.0}]
     channel crown [expr {$load_row + 71.6}] {snf vss snr vload}
-    channel band [expr {$y + 76.8}] {rel en vdd nbias vss {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
+    channel band [expr {$y + 76.8}] {track rel en vdd nbias vss {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
     set top [expr {[lane band snr] + 1.0}]
 
     # sense loads ABBA between dummies
@@ -573,8 +573,8 @@ proc draw_compare {x y} {
         XM8  pfet_01v8     {w 1 l 0.15} {s vdd rail d xa upper g sae rail}
         XM10 pfet_01v8     {w 0.5 l 0.15} {s vdd rail d da upper g sae rail}
         XM20 pfet_01v8     {w 1 l 0.2}  {s vdd rail d ya upper g xa upper}
-        XM6  pfet_01v8     {w 2 l 0.3}  {s vdd rail d xa upper g xb upper}
-        XM7  pfet_01v8     {w 2 l 0.3}  {s vdd rail d xb upper g xa upper}
+        XM6  pfet_01v8_lvt {w 2 l 0.35} {s vdd rail d xa upper g xb upper}
+        XM7  pfet_01v8_lvt {w 2 l 0.35} {s vdd rail d xb upper g xa upper}
         XM22 pfet_01v8     {w 1 l 0.2}  {s vdd rail d yb upper g xb upper}
         XM11 pfet_01v8     {w 0.5 l 0.15} {s vdd rail d db upper g sae rail}
         XM9  pfet_01v8     {w 1 l 0.15} {s vdd rail d xb upper g sae rail}
@@ -627,7 +627,7 @@ proc draw_compare {x y} {
     lay_tracks
     track [lane base wr] $x [expr {$x + 80}]
     track [lane base sae] $x [expr {$x + 80}]
-    foreach net {vss vdd en rel nbias} {
+    foreach net {vss vdd en rel track nbias} {
         track [lane band $net] $x [expr {$x + 80}]
     }
     foreach {net channel} {snf band snr band vload crown dout lower done lower} {
@@ -635,6 +635,7 @@ proc draw_compare {x y} {
     }
     pin wr m3 [expr {$x + 0.5}] [lane base wr]
     pin sae m3 [expr {$x + 0.5}] [lane base sae]
+    pin track m3 [expr {$x + 0.5}] [lane band track]
     pin en m3 [expr {$x + 0.5}] [lane band en]
     pin vdd m3 [expr {$x + 0.5}] [lane band vdd]
     pin vss m3 [expr {$x + 0.5}] [lane band vss]

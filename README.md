@@ -138,12 +138,12 @@ the schematic's 133.9 um.
 | boost_amp | Port rel added; between reads it ties the copy drain to ds and cg to the mirror node | otherwise the pair's offset sends cg to a rail in idle, and the first read after a wake is late in one leg |
 | fvf_clamp | The shunt device is in boost_mirror, its cascode in fvf_clamp; ports vlim and kick added for the ga preslew | the shunt and its copy are one matched group; the preslew removes most of the ga slew from vdd |
 | bias_gen | Port vlim added, from ten shunt units at 10 uA in series with one preslew device. vcasp comes from three units of the shunt cascode at 60 uA above a 4.17 kohm resistor that stands in for the shunt at the trip current | the preslew stops above a blown cell's ga; ds sits 0.26 V to 0.29 V below vdd at the trip current |
-| read_timer | Ports nbias (its ramps are biased from iref), ck (the gated clock for the decoder) and kick (the preslew window) added | the delays track the sense path |
-| sense_channel | Ports kick and vlim added | the ga preslew |
+| read_timer | Ports nbias (its ramps are biased from iref), ck (the gated clock for the decoder), kick (the preslew window) and track added; track rises about 13 ns after rel at ss, 1.60 V, -40 C | the delays track the sense path, and the boost loops start once ds has risen |
+| sense_channel | Ports kick and vlim added for the ga preslew, and track, which in place of rel releases both boost amplifiers | on the drawn channel the boost loops released at rel had to lift cg with ds and slew it back, and the latch decided on rising sense nodes |
 | sense_channel, supply_switch | The two standard pfet switches (W=64 um) that cut each boost_mirror's supply in power-down are the cell supply_switch in fuse_core, and sense_channel has the test ports vddmf, vddmr (each leg's mirror supply), snf, snr (the sense nodes) and vload (the lower end of both loads, tied to vss in fuse_core) | the LVT mirror paths leak in power-down, and the mirror bench measures the copy error through these ports on the drawn channel |
 | boost_mirror | Every shunt, copy and dummy unit has its body on vdd and its source on its leg's mirror supply | both legs' units share one n-well in the drawn mirror array |
 | row_decoder | Ports ck, rd and en added, and wrb for the reference select driver | the address register needs the gated clock, and the reference gates follow the wordline timing |
-| sense_latch | Port en added | it resets the latch in power-down |
+| sense_latch | Port en added; the cross-coupled pfets are LVT (W/L 2/0.35) | it resets the latch in power-down; with standard pfets the latch held both outputs near 0.65 V for more than 18 ns at ss, 1.60 V, -40 C with 20 mV at its inputs |
 | fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
 
 ## Running it
