@@ -134,8 +134,9 @@ the sequencer, which is not built yet.
      - The schematic sign-off alone took 244 to 259 CPU minutes, over the 30-minute aim, before the extracted
        channel, the sequencer's transistors, the model and the flow.
      - medium
-     - Every transient states its largest time step and idle simulated time is cut. The README keeps a time
-       ledger of each bench's CPU time.
+     - Every transient states its largest time step, idle simulated time is cut and every deck runs with KLU.
+       The README keeps a time ledger of each bench's run time; the CI run on commit 8177980 took 21 min 15 s
+       with the extracted channel in every channel bench, before the sequencer, the model and the flow.
      - CI log (wall time of each configuration and CPU time of each bench), README section Simulation time
    * - P1
      - A sequencer that samples dout and dvalid one edge early takes the previous word.

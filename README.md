@@ -37,34 +37,36 @@ compares the two sense nodes. An intact fuse (about 400 ohm) reads 0 and a blown
 ## Results
 
 The figures come from two whole sign-off runs. The schematic column is `signoff run signoff/pistil_fuse.toml -j 5` on
-commit 889a93a, with sense_channel as its schematic. The drawn column is the CI run on commit 4bcbab6, in which every
+commit 889a93a, with sense_channel as its schematic. The drawn column is the CI run on commit 8177980, in which every
 bench that holds the channel simulates its layout, extracted for capacitance; the loop bench breaks the loops at cell
 ports and so runs on the schematic leaves in both. A corner named with a temperature is that corner's process and
-supply at the temperature that the row asks for.
+supply at the temperature that the row asks for. Between the two runs the boost loops gained their track release and
+the latch its LVT pfets (see Changes from the plan), so the schematic column is of the circuit before them.
 
 | Row | Limit | Schematic | Drawn channel | Status |
 |---|---|---|---|---|
-| pattern_typical, bits misread | 0 | 0 at tt | 112 at tt | open: reads end without dvalid from word 2 on |
-| pattern_low_supply, bits misread | 0 | 0 at all ten points | 72 to 120 at eight points, 0 at ss | open, same cause |
-| fuse_voltage | 0.25 V | 0.161 V at ss, 125 C | 0.184 V at tt, 125 C | met |
-| powerdown_current | 5 uA | 1.71 uA at ff | 0.96 uA at ff | met for the macro; the sequencer is not built yet |
-| read_current | 5 mA | 1.57 mA at tt | 1.55 mA at tt | met |
+| pattern_typical, bits misread | 0 | 0 at tt | 0 at tt | met |
+| pattern_low_supply, bits misread | 0 | 0 at all ten points | 0 at all ten points | met |
+| fuse_voltage | 0.25 V | 0.161 V at ss, 125 C | 0.156 V at ss, 125 C | met |
+| powerdown_current | 5 uA | 1.71 uA at ff | 0.94 uA at ff | met for the macro; the sequencer is not built yet |
+| read_current | 5 mA | 1.57 mA at tt | 1.59 mA at tt | met |
 | copy_error | 1% | 0.371% at ff | 0.353% at ff | met |
-| read_margin | 1 | 1 in all 80 samples | 1 in 79 samples, sample 21 at -40 C gave no figure | open |
-| trip_spread, sigma/mean | 0.0833 | 0.0688 at 125 C, 0.0432 at -40 C | 0.101 at -40 C over 8 samples (`signoff sim`) | open |
-| access_time | 40 ns | 26.8 ns at ss, -40 C | no figure at three points | open, same cause as the pattern rows |
+| read_margin | 1 | 1 in all 80 samples | 1 in all 80 samples | met |
+| trip_spread, sigma/mean | 0.0833 | 0.0688 at 125 C, 0.0432 at -40 C | 0.0716 at 125 C, 0.0655 at -40 C | met |
+| access_time | 40 ns | 26.8 ns at ss, -40 C | 27.9 ns at sf, -40 C | met |
 | fvf_stability, phase margin | 45 deg | 71.1 deg at ss | schematic leaves | met |
 | boost_stability, phase margin | 45 deg | 65.7 deg at fs | schematic leaves | met |
 | slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | 0 at tt and ss | met |
-| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 35.5 ns at ff, in the drawn run beside the drawn channel | 42.5 ns at ff | met |
-| sense_step_overshoot (own row) | 10% | 0.83% at ss, in the same way | 1.0% at ss | met |
+| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 35.5 ns at ff, in the drawn run beside the drawn channel | 44.1 ns at ff | met |
+| sense_step_overshoot (own row) | 10% | 0.83% at ss, in the same way | 0.32% at ss | met |
 | channel_read_margin, drawn channel alone | 1 | | 1 at all ten points (`signoff run signoff/sense_channel.toml`, PASS) | met |
 | model_agreement, sequencer rows, flow rows | | | | pending, not built yet |
 
 The power-down current is read 318 to 418 ns after en falls, while it is still rising at ff, 125 C (1.20, 1.49, 1.60
 and 1.71 uA in successive 100 ns windows on the schematic), so the figure is below the settled leakage. The stretch
-rows are missed: the access time of 20 ns at six of the ten points on the schematic, and the trip spread of 0.05 at
-125 C. The drawn channel is 80 um by 197 um (15,758 um2) and passes DRC and LVS.
+rows are missed: the access time of 20 ns at nine of the ten points on the drawn channel (six on the schematic), and
+the trip spread of 0.05 at both temperatures on the drawn channel and at 125 C on the schematic. The drawn channel is
+80 um by 198 um (15,822 um2) and passes DRC and LVS.
 
 ## Ports of fuse_core
 
@@ -104,7 +106,7 @@ sequencer that samples at that edge sees them at any clock up to 20 MHz.
 One column's sense_channel is drawn by `layout/sense_channel.tcl`, which places the kit's device generators in Magic
 and joins them with straight wires: a metal2 drop from each terminal to a metal3 track in the channel beside its row,
 and metal4 spines between channels. `make layout` writes `build/layout/sense_channel.gds`, and `make plot` draws
-`doc/sense_channel_layout.png`. The cell is 80 um wide and 197 um tall, with the legs (clamps, cascodes and the mirror
+`doc/sense_channel_layout.png`. The cell is 80 um wide and 198 um tall, with the legs (clamps, cascodes and the mirror
 array) above the compare part (latch, loads, trip resistor, select replica, bitline stand-in and both boost
 amplifiers). The nets shared by all eight columns (wr, rel, kick, sae, vclamp, vcasp, vlim, pbias, nbias, en, vdd,
 vss) run the full width, so channels placed side by side form the whole bus. The bias lines run between a vss and a
@@ -196,23 +198,20 @@ The ledger gives the run time of each bench, summed over its runs from the logs 
 That is the wall time of each ngspice run, so it counts any wait for a core. Before is `signoff sim` of each bench at
 the sign-off's points on commit 8c804ff (schematic, four runs at a time). Schematic is `signoff run
 signoff/pistil_fuse.toml -j 5` on commit 37e7a42 (trip, access, supply, slowclock) and 889a93a (array and column at
-0.1 ns, with other work on the machine from its eighth minute). Drawn is the CI run on commit 4bcbab6, with the
-extracted channel in every channel bench and other simulations on the machine for its first 25 minutes.
+0.1 ns, with other work on the machine from its eighth minute). Drawn is the CI run on commit 8177980 on a clean
+clone, with the extracted channel in every channel bench, KLU in every deck and nothing else on the machine.
 
 | Bench | Runs | Simulated time of a run | Largest step | Before | Schematic | Drawn |
 |---|---|---|---|---|---|---|
-| array | 11 | 1100 ns | 0.3 ns | 102 min | 46 min (at 0.3 ns, 37e7a42) | 163 min |
-| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 71 min | 79 min | 100 min |
-| column | 10 | 1100 ns | 0.1 ns | 25 min | 31 min | 54 min |
-| supply | 5 | 850 ns | 0.3 ns | 26 min | 10 min | 20 min |
-| access | 10 | 320 ns | 0.3 ns | 34 min | 10 min | 19 min |
-| slowclock | 2 | 620 ns | 0.5 ns | 9.9 min | 1.6 min | 3.7 min |
-| step | 5 | 450 ns | 0.1 ns | | | 55 s |
-| loop, mirror | 10 | ac and dc | | | 23 s | 28 s |
-| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | | | 5.2 min |
+| array | 11 | 1010 ns | 0.3 ns | 102 min | 46 min (1100 ns at 0.3 ns, 37e7a42) | 37 min |
+| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 71 min | 79 min | 64 min |
+| column | 10 | 1100 ns | 0.1 ns | 25 min | 31 min | 22 min |
+| supply | 5 | 850 ns | 0.3 ns | 26 min | 10 min | 10 min |
+| access | 10 | 320 ns | 0.1 ns | 34 min | 10 min (at 0.3 ns) | 20 min |
+| slowclock | 2 | 620 ns | 0.5 ns | 9.9 min | 1.6 min | 2.1 min |
+| step | 5 | 450 ns | 0.1 ns | | | 49 s |
+| loop, mirror | 10 | ac and dc | | | 23 s | 27 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | | | 3.5 min |
 
-The CI run took 47 min 27 s of wall time, 46 min 17 s of it for the macro's configuration and 61 s for the drawn
-channel's, over the 30-minute aim. An array run on the drawn channel took about 15 minutes in that run, with other
-work beside it, and 6.3 minutes alone (three runs of `signoff sim signoff/pistil_fuse.toml array --corner tt`),
-against 4.2 minutes on the schematic at the same step, so the extraction adds about half to each array run;
-`signoff/pending` keeps the item open. CI prints both times for its own run.
+The CI run took 21 min 15 s of wall time, 20 min 28 s of it for the macro's configuration and 42 s for the drawn
+channel's, inside the 30-minute aim. Its runs add up to 160 min. CI prints both times for its own run.
