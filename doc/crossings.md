@@ -14,7 +14,7 @@ The sign-off corners tie each process corner to one supply, and the passives to 
 | ss_rclow_cold | ss | 1.60 V | -40 C | low | low |
 | ss_rclow_hot | ss | 1.60 V | 125 C | low | low |
 
-Run: `signoff sim crossings/pistil_fuse.toml mirror loop margin access --corner ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot -j 5 --out build/crossings` on commit fffccbc.
+Run: `signoff sim crossings/pistil_fuse.toml mirror loop margin access --corner ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot -j 8 --out build/crossings` on commit 1dfc3cf.
 
 ## Results
 
@@ -70,10 +70,10 @@ Blocks: row_decoder, wl_driver, bias_gen, supply_switch, read_timer.
 
 | Crossing | access_ns (ns) | reads | errors (bits) | Status |
 |---|---|---|---|---|
-| ss_cold_1v60 | 26.81 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_cold_1v98 | 23.44 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ff_hot_1v60 | 18.47 | 2 | 0 | met |
-| ff_rchigh_cold | 24.03 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ff_rchigh_hot | 21.07 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_rclow_cold | 25.98 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_rclow_hot | 21.56 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_cold_1v60 | 26.62 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_cold_1v98 | 23.51 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ff_hot_1v60 | 18.24 | 2 | 0 | met |
+| ff_rchigh_cold | 23.99 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ff_rchigh_hot | 20.83 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_rclow_cold | 25.52 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_rclow_hot | 20.93 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
