@@ -1,4 +1,4 @@
-.subckt boost_amp ds cd cg nbias rel en vdd vss
+.subckt boost_amp ds cd cg nbias track en vdd vss
 
 * input pair
 * W/L 0.5 gives a large gate drive, so the tail sits low enough for cg to reach 0.5 V at slow nfet and -40 C; 8 um2 for about 1.7 mV offset
@@ -24,9 +24,10 @@ XM6 cg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * idle state
 * between reads nothing drives the copy drain, and with equal inputs the pair's offset alone would send cg to either
-* rail; while rel is low the copy drain is tied to ds and cg to the mirror node, so every read starts from the same state
+* rail; while track is low, between reads and early in a read until ds has risen, the copy drain is tied to ds and cg
+* to the mirror node, so every read starts from the same state
 * LVT with the well on ds, since a standard pfet is off at ss and -40 C with ds near 0.9 V
-XM7 cd rel ds ds sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM7 cd track ds ds sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * LVT with the well on cg, for the same reason near 0.8 V
-XM8 mirror rel cg cg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM8 mirror track cg cg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends boost_amp

@@ -137,7 +137,7 @@ the schematic's 133.9 um.
 | Block | Change | Reason |
 |---|---|---|
 | boost_mirror, boost_amp | The boost amplifier is a cell of its own (ds cd cg nbias rel en), and boost_mirror holds the shunt, the copy and the output cascode (ga ds cd cg out) | each loop then crosses a cell port, where the loop bench breaks it |
-| boost_amp | Port rel added; between reads it ties the copy drain to ds and cg to the mirror node | otherwise the pair's offset sends cg to a rail in idle, and the first read after a wake is late in one leg |
+| boost_amp | Port track added; while it is low (between reads, and in a read until ds has risen) it ties the copy drain to ds and cg to the mirror node | otherwise the pair's offset sends cg to a rail in idle, and the first read after a wake is late in one leg |
 | fvf_clamp | The shunt device is in boost_mirror, its cascode in fvf_clamp; ports vlim and kick added for the ga preslew | the shunt and its copy are one matched group; the preslew removes most of the ga slew from vdd |
 | bias_gen | Port vlim added, from ten shunt units at 10 uA in series with one preslew device. vcasp comes from three units of the shunt cascode at 60 uA above a 4.17 kohm resistor that stands in for the shunt at the trip current | the preslew stops above a blown cell's ga; ds sits 0.26 V to 0.29 V below vdd at the trip current |
 | read_timer | Ports nbias (its ramps are biased from iref), ck (the gated clock for the decoder), kick (the preslew window) and track added; track rises about 13 ns after rel at ss, 1.60 V, -40 C | the delays track the sense path, and the boost loops start once ds has risen |
