@@ -2,6 +2,9 @@ units microns
 drc off
 snap internal
 
+# x of the metal2 stub of each net that both parts reach, also the order of their join tracks
+set ::joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+
 proc rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     paint $layer
@@ -246,7 +249,7 @@ proc draw_legs {x y} {
 
     # buses and the stubs met by the compare part
     set buses {vss vdd en rel nbias kick vclamp vcasp vlim pbias}
-    set joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+    set joins $::joins
     dict for {net jx} $joins {
         set jx [expr {$x + $jx}]
         if {$net in $buses} {
@@ -617,7 +620,7 @@ proc draw_compare {x y} {
     riser vss [expr {$x + 79.7}] alow band
 
     # join stubs to the top edge
-    set joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+    set joins $::joins
     dict for {net offset} $joins {
         drop [list [expr {$x + $offset}] [expr {$top - 0.2}] m2] [lane band $net]
         lappend ::reached(band,$net) [expr {$x + $offset}]
