@@ -27,9 +27,9 @@ preslew and sae's ramp all slowed.
 The cause was the order of the full-width tracks in the drawing. nbias ran between rel and kick in the legs' bus
 channel and beside rel in the compare part's, and its 46 fF of wiring in each channel held 16 fF to rel and 8 fF to
 kick. vclamp lay beside kick (8 fF) and pbias beside rel (5 fF). The one-column benches carry one channel's share of
-this coupling, and they read right. The tracks now run as quiet bias
-lines between vss and vdd, with en, rel and kick beyond vdd, and the join stubs keep nbias away from rel. nbias
-holds less than 0.5 fF to rel and kick, and vclamp and pbias less than 1 fF. The array bench then reads every bit
+this coupling, and they read right. The bias tracks now run between vss and vdd, with en, rel and kick beyond vdd,
+and the join stubs keep nbias away from rel. nbias holds less than 0.5 fF to rel and kick, and vclamp and pbias less
+than 1 fF. The array bench then reads every bit
 right at all of its points (`signoff sim signoff/pistil_fuse.toml array --corner C` for each corner, on the layout
 of commit fb27ba4; at tt with the run that ends at 1010 ns as committed, at ss, ff, sf and fs with the 1100 ns run
 before it).

@@ -22,9 +22,9 @@ Until cg comes back the copy device runs with about 0.1 V across it and the sens
 matched cd to ds. The extracted copy drain carries about 83 fF of wiring and well, and each sense node about 60 fF,
 where the schematic has neither.
 
-Near the trip point the latch can also stay metastable for more than 10 ns at ss, 1.60 V, -40 C: with 16 mV between
-the sense nodes, xa and xb sat near 0.66 V, where both cross-coupled pairs are in weak inversion, and the read ended
-by the time-out without dvalid. A search read that lands within a few ohms of the trip then gives no figure.
+The latch could also stay undecided for more than 10 ns at ss, 1.60 V, -40 C: with 16 mV between the sense nodes,
+xa and xb sat near 0.66 V, where both cross-coupled pairs are in weak inversion, and the read ended by the time-out
+without dvalid, so that sample gave no figure (see Latch held between its states at ss and -40 C).
 
 ## Attempts
 
@@ -44,8 +44,8 @@ of the tree, unless it says otherwise. The copy error is the mirror bench at ff.
 | low-threshold cross-coupled pairs in the latch | 0.171 | 0.135 | |
 | cg held lower between reads by a 2.5 or 5 uA sink switched off by rel (probe of samples 6 at -40 C and 2 at 125 C only) | | | cg between reads 0.70 and 0.64 V at -40 C, 0.96 and 0.90 V at 125 C, against 0.77 and 1.01 V, and the sense nodes at sae unchanged |
 
-None of these is kept. A later sae helps at both temperatures but leaves 10 ns from sae to the time-out, and near
-the trip point the latch then hangs past it. A faster boost amplifier helps the spread but costs copy error or phase
+None of these is kept. A later sae helps at both temperatures but leaves 10 ns from sae to the time-out, and the
+latch's weak-inversion state then outlasts it. A faster boost amplifier helps the spread but costs copy error or phase
 margin, and over 40 samples it still misses at 125 C. The low-threshold latch resolves fast but its own offset
 dominates. Holding cg lower between reads does not help, since cg must first rise with ds.
 
@@ -55,8 +55,8 @@ The boost amplifiers now stay in their idle ties (copy drain on ds, cg on the mi
 switches are driven by a new timer output, track, which rises from a ramp of side 5.6 started by rel, about 13 ns
 after rel and 10 ns before sae at ss, 1.60 V, -40 C; until then the copy current flows into ds through the tie. In
 the probe decks, with an ideal release 17 ns after the edge, the sense nodes of sample 6 at -40 C reached 0.88 V at
-26 ns against 0.78 V, and those of sample 2 at 125 C 0.73 V against 0.56 V. Over all 40 samples (`signoff sim signoff/pistil_fuse.toml trip --corner ss`) sigma over mean
-was 0.058 at -40 C (39 samples) and 0.061 at 125 C; sample 31 at -40 C ended a search read by the time-out (see
+26 ns against 0.78 V, and those of sample 2 at 125 C 0.73 V against 0.56 V. Over all 40 samples (`signoff sim
+signoff/pistil_fuse.toml trip --corner ss`) sigma over mean was 0.058 at -40 C (39 samples) and 0.061 at 125 C; sample 31 at -40 C ended a search read by the time-out (see
 Latch held between its states at ss and -40 C). With the latch's cross-coupled pfets made LVT for that, every sample
-gives a figure and the spread is 0.065 at -40 C and 0.072 at 125 C, inside the 0.0833 of trip_spread and above the
-stretch figure of 0.05. The sae and time-out ramps are unchanged.
+gives a figure and the spread is 0.065 at -40 C and 0.072 at 125 C (the same in the CI run on commit 8177980),
+inside the 0.0833 of trip_spread and above the stretch figure of 0.05. The sae and time-out ramps are unchanged.
