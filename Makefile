@@ -6,13 +6,18 @@ CONFIG = signoff/pistil_fuse.toml
 
 all: netlists layout
 
-# the committed array netlist must be the one that its generator types out
-netlists: build/fuse_array.spice
+# the committed array netlists must be the ones that their generator types out
+netlists: build/fuse_array.spice build/fuse_array_intact.spice
 	cmp build/fuse_array.spice benches/fuse_array.spice
+	cmp build/fuse_array_intact.spice benches/fuse_array_intact.spice
 
 build/fuse_array.spice: scripts/gen_array.tcl tests/cases/pattern.txt
 	mkdir -p build
 	$(TCLSH) scripts/gen_array.tcl tests/cases/pattern.txt $@
+
+build/fuse_array_intact.spice: scripts/gen_array.tcl tests/cases/pattern_intact.txt
+	mkdir -p build
+	$(TCLSH) scripts/gen_array.tcl tests/cases/pattern_intact.txt $@
 
 # the drawn sense channel, written to build/layout
 MAGIC ?= magic

@@ -138,7 +138,7 @@ if {$outputs eq {}} {
 }
 
 set edges [rising_edges $times [column $table v(clk)] $threshold]
-set errors 0
+set wrong [dict create]
 set reads 0
 foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
     if {[value_at $times [column $table v(rd)] $edge] < $threshold} continue
@@ -159,16 +159,60 @@ foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
         set got "$read$got"
         if {!$valid || $read != [string index $expected [expr {7 - $bit}]]} {
             incr bad
+            dict set wrong $address,$bit 1
         }
     }
     set want [string range $expected [expr {8 - [llength $outputs]}] end]
     puts [format "read word %2d at %.2f ns: %s expected %s%s" $address [expr {$edge * 1e9}] $got $want \
               [expr {$valid ? ($bad ? " wrong" : "") : " without dvalid"}]]
-    incr errors $bad
     incr reads
 }
 if {$reads == 0} {
     fail "no read was started (no rising clk edge with rd high and a later edge)"
 }
 puts "reads = $reads"
-puts "errors = $errors"
+
+# with the sequencer in the bench, the words that it presents on data with data_valid, in autoload order 0 to 15;
+# a bit is counted once when the core or the sequencer has it wrong, a missing word counts 8, an extra word 8 and an
+# autoload that does not end with autoload_done high and read_error low 1
+if {[dict exists $table v(data_valid)]} {
+    set presented 0
+    set extra 0
+    foreach edge $edges {
+        set sample [expr {$edge - $setup}]
+        if {$sample < [lindex $times 0] ||
+            [value_at $times [column $table v(data_valid)] $sample] < $threshold} continue
+        if {$presented > 15} {
+            incr extra 8
+            puts [format "extra word at %.2f ns" [expr {$edge * 1e9}]]
+            continue
+        }
+        set expected [dict get $pattern $presented]
+        set got ""
+        foreach bit {0 1 2 3 4 5 6 7} {
+            set read [expr {[value_at $times [column $table v(data$bit)] $sample] >= $threshold ? 1 : 0}]
+            set got "$read$got"
+            if {$read != [string index $expected [expr {7 - $bit}]]} {
+                dict set wrong $presented,$bit 1
+            }
+        }
+        puts [format "word %2d presented at %.2f ns: %s expected %s%s" $presented [expr {$edge * 1e9}] $got \
+                  $expected [expr {$got eq $expected ? "" : " wrong"}]]
+        incr presented
+    }
+    for {set address $presented} {$address < 16} {incr address} {
+        puts "word $address not presented"
+        foreach bit {0 1 2 3 4 5 6 7} {
+            dict set wrong $address,$bit 1
+        }
+    }
+    set end [lindex $times end]
+    set done [expr {[value_at $times [column $table v(autoload_done)] $end] >= $threshold}]
+    set error [expr {[value_at $times [column $table v(read_error)] $end] >= $threshold}]
+    puts "words = $presented"
+    puts "autoload_done = $done"
+    puts "read_error = $error"
+    puts "errors = [expr {[dict size $wrong] + $extra + ($done && !$error ? 0 : 1)}]"
+} else {
+    puts "errors = [dict size $wrong]"
+}
