@@ -40,6 +40,7 @@ let copyref = i(vsenseref)
 let copyfuse = i(vsensefuse) - copyref
 let errorfuse = abs(4 * copyfuse / (-i(vmirrorfuse) - copyfuse) - 1) * 100
 let errorref = abs(4 * copyref / (-i(vmirrorref) - copyref) - 1) * 100
+wrdata copy_error.data errorfuse errorref
 let copy_error_fuse_pct = vecmax(errorfuse)
 let copy_error_ref_pct = vecmax(errorref)
 let copy_error_pct = copy_error_fuse_pct
