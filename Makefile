@@ -55,6 +55,18 @@ crossings: netlists
 	$(TCLSH) scripts/crossings.tcl build/crossings $(CROSSINGS) signoff/pistil_fuse.limits.toml doc/crossings.md \
 		"$(CROSSING_RUN)" "$$(git describe --always --dirty)"
 
+# datasheet curves from a sign-off run folder; every caption names the run by the commit it was made on
+.PHONY: datasheet-plots
+RUN ?= build/signoff/pistil_fuse
+RUN_NAME ?= sign-off run on commit $(COMMIT)
+FIGURES ?= trip,access,mirror,loop
+PLOT_PYTHON = /usr/bin/python3
+
+datasheet-plots:
+	@test -n "$(COMMIT)" || { echo "datasheet-plots: give COMMIT, the commit that $(RUN) was made on"; exit 1; }
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
+	$(PLOT_PYTHON) scripts/plot_datasheet.py $(RUN) --source "$(RUN_NAME)" --figures $(FIGURES) --out doc/datasheet
+
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
