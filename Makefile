@@ -67,6 +67,34 @@ datasheet-plots:
 	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
 	$(PLOT_PYTHON) scripts/plot_datasheet.py $(RUN) --source "$(RUN_NAME)" --figures $(FIGURES) --out doc/datasheet
 
+# sense-node noise at the trip current from ngspice's .noise, outside sign-off because its decks run with KLU;
+# ss takes the high resistor and capacitor parameters, as the sign-off corner does
+.PHONY: noise
+NGSPICE ?= ngspice
+KIT_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined
+NOISE_POINTS = tt:tt:27:1.80 ss_cold:ss:-40:1.60 ss_hot:ss:125:1.60
+NOISE_FIGURES = trip_fuse_ohm trip_ohm trip_cell_ua trip_sense_v sense_diff_500_mv sense_diff_5000_mv bandwidth_mhz \
+	noise_band_uv noise_cell_na noise_ohm noise_loads_uv noise_trip_resistor_uv noise_fuse_uv noise_wide_uv noise_wide_ohm
+
+noise:
+	@test -d "$(KIT_MODELS)" || { echo "noise: no kit models under PDK_ROOT ($(KIT_MODELS))"; exit 1; }
+	@for point in $(NOISE_POINTS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		folder=build/noise/$$1; \
+		rm -rf $$folder && mkdir -p $$folder; \
+		printf '.lib "%s/sky130.lib.spice" %s\n.temp %s\n.param vdd=%s\n' "$(KIT_MODELS)" $$2 $$3 $$4 > $$folder/corner.spice; \
+		if [ $$2 = ss ]; then \
+			printf '.include "%s/continuous/parameters_%s_high.spice"\n' "$(KIT_MODELS)" res "$(KIT_MODELS)" cap >> $$folder/corner.spice; \
+		fi; \
+		printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $$folder/.spiceinit; \
+		echo "noise: $$2, $$4 V, $$3 C in $$folder"; \
+		(cd $$folder && OMP_NUM_THREADS=1 $(NGSPICE) -b ../../../benches/noise.sp > noise.log 2>&1) || { tail -20 $$folder/noise.log; exit 1; }; \
+		if grep -qi 'error' $$folder/noise.log; then grep -i 'error' $$folder/noise.log; exit 1; fi; \
+		for name in $(NOISE_FIGURES); do \
+			grep -E "^$$name +=" $$folder/noise.log || { echo "noise: $$folder/noise.log has no $$name"; exit 1; }; \
+		done; \
+	done
+
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
