@@ -1,0 +1,192 @@
+# pistil-fuse datasheet
+
+pistil-fuse is a 16-word by 8-bit eFuse array with its read path and an autoload sequencer, on SKY130 1.8 V devices.
+It holds the trim of a sensor interface chip and reads all 16 words into the chip after reset. An intact fuse is a
+poly strip of about 400 ohm and reads 0. A blown fuse is 5 kohm or more and reads 1.
+
+Each bit is read by comparing the current of its fuse with that of a matched reference leg. A flipped voltage
+follower clamps the bitline at 0.10 V, and a 1:4 copy of its shunt current, held accurate by a local boost loop,
+develops a sense voltage on a 64 kohm poly load. The reference leg is the same circuit on a 2 kohm poly resistor in
+series with a replica of the select device, which puts the trip resistance at about 2.1 kohm with the select
+device included. A StrongARM latch compares the two sense nodes.
+
+## Block diagram
+
+```
+ clk rst_n read_en addr[3:0]                                  iref (10 uA in)
+    |                                                              |
+    v                                                              v
+ +--------------+ en rd a[3:0]   +------------+               +----------+  vclamp vcasp vlim pbias nbias
+ | autoload_seq |--------------->| read_timer |               | bias_gen |-------------------------------+
+ | sky130hd     |<---------------|            |<-- done[7:0] -----------------------------+              |
+ +--------------+   dvalid       +------------+                                           |              |
+    |         ^                    | ck wlen | rel kick track sae                         |              |
+    v         |                    v         |            8 x sense_channel               |              |
+ data[7:0]    |             +-------------+  |    +--------------------------------------------+         |
+ data_valid   |             | row_decoder |  +--->| fvf_clamp(bl) -> boost_mirror -> snf       |<--------+
+ autoload_done|             | wl_driver   |------>| fvf_clamp(rl) -> boost_mirror -> snr       |
+ read_error   |             +-------------+ wr    | ref_branch on rl          sense_latch      |--+
+              |                | wl[15:0]         +--------------------------------------------+  |
+              |                v                             ^                                    |
+              |             +-------------+                  |                                    |
+              |             | 16 x 8      |------ bl[7:0] ---+                                    |
+              |             | fuse_bit    |                                                       |
+              |             +-------------+                                                       |
+              +--------------------------------- dout[7:0] ---------------------------------------+
+```
+
+Everything except autoload_seq is the analog macro fuse_core. Its ports and the changes from the plan are given in
+the project overview, under Ports of fuse_core and Changes from the plan.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | clock, 20 MHz at most |
+| rst_n | in | reset, asserted low; autoload starts when it is released |
+| read_en | in | user read request, sampled at a rising clock edge |
+| addr[3:0] | in | word address, captured with an accepted read_en |
+| data[7:0] | out | the last word read, 0 for an intact fuse and 1 for a blown fuse |
+| data_valid | out | high for one cycle when data holds a new word |
+| autoload_done | out | high once all 16 words have been read after reset |
+| read_error | out | asserted for a word whose reads all ended without dvalid after the fixed number of retries |
+| iref | in | 10 uA reference current into the macro, shorted to vss while the core is powered down |
+| vdd, vss | supply | 1.60 V to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.60 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference current into iref | | 10 | | uA |
+| Clock frequency | | | 20 | MHz |
+
+## Electrical characteristics
+
+The figures are the worst over the sign-off corners below, each at both temperature ends where the row asks for it,
+and over 40 fixed-seed mismatch samples at each temperature where the row has samples. Extracted means the sense
+channel as drawn, extracted for capacitance, with every other block as its schematic. Every row that CI runs gives
+the figure of the CI run on commit 8177980.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss | ss | 1.60 V | -40 C | high |
+| ff | ff | 1.98 V | 125 C | low |
+| sf | sf | 1.60 V | 125 C | typical |
+| fs | fs | 1.60 V | -40 C | typical |
+
+| Parameter | Limit | Worst figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| Bits misread in the 128-bit pattern | 0 | 0 | tt | extracted | CI, 8177980 |
+| Bits misread in the 128-bit pattern at 1.60 V | 0 | 0 | every corner, -40 C and 125 C | extracted | CI, 8177980 |
+| Highest voltage across any fuse | 0.25 V | 0.156 V | ss, 125 C | extracted | CI, 8177980 |
+| Read current, all eight bits intact, 20 MHz | 5 mA | 1.59 mA | tt | extracted | CI, 8177980 |
+| Power-down current at 125 C | 5 uA | 0.94 uA, macro without the sequencer | ff | extracted | CI, 8177980 |
+| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | extracted | CI, 8177980 |
+| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | extracted | CI, 8177980 |
+| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0716, stretch missed | ss, 1.60 V, 125 C | extracted | CI, 8177980 |
+| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.9 ns, stretch missed | sf, -40 C | extracted | CI, 8177980 |
+| Clamp loop phase margin | 45 deg | 71.1 deg | ss | schematic | CI, 8177980 |
+| Boost loop phase margin | 45 deg | 65.7 deg | fs | schematic | CI, 8177980 |
+| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | extracted | CI, 8177980 |
+| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 44.1 ns | ff | extracted | CI, 8177980 |
+| Sense-node overshoot after the same step | 10% | 0.32% | ss | extracted | CI, 8177980 |
+| Trip resistance, model against transistors | 10% | not built yet | | model | |
+| Sequencer bench failures, unknown outputs after reset, flow violations and slack | 0 | not built yet | | | |
+| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.37 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, 9ceae62 |
+
+The loop bench breaks both loops at cell ports, so its margins are taken on the schematic leaves. The step rows
+close the same loops on the drawn channel. The power-down current is read 318 ns to 418 ns after en falls, while
+it is still rising at ff, 125 C, and lies below the settled leakage. The sequencer's own leakage is not in it yet.
+The noise row is an estimate from .noise and is described under Noise below.
+
+## Read timing
+
+With en low every bias branch, clamp and boost amplifier of the core is off, iref is shorted to vss, the bitlines are
+held at vss, the latches are reset and the core's clock is stopped. After en rises the bias settles within 200 ns,
+four cycles of the 20 MHz clock.
+
+The core registers rd and a at a rising clock edge and holds dout and dvalid until a short hold time after the next
+rising edge. Reads can follow each other every cycle.
+
+| Clock edge | Sequencer | Core |
+|---|---|---|
+| n | drives rd and a = w after the edge | |
+| n+1 | drives a = w+1 after the edge | registers rd and w and starts the read; dvalid and dout of w follow within the access time |
+| n+2 | takes dout and dvalid of w | registers w+1 and starts its read, holding dout and dvalid of w past the edge |
+
+A read that has not decided when the core's timeout ramp runs out ends with dvalid low. The sequencer retries such a
+word a fixed number of times and then asserts read_error for it, and autoload goes on with the next word.
+
+After rst_n is released the sequencer raises en, waits four wake cycles, and reads words 0 to 15 back to back. It
+presents each word on data with data_valid, raises autoload_done once word 15 is taken, and lowers en. A read_en in
+this idle state captures addr at once, wakes the core, and after the wake reads that word. A one-cycle request whose
+address then changes still returns the requested word. The sequencer and its bench are not built yet, and this
+sequence has no run behind it.
+
+## Curves
+
+Each figure names the run that it was drawn from. `make datasheet-plots RUN=build/signoff/pistil_fuse COMMIT=...`
+redraws them from a sign-off run folder.
+
+The trip resistance of every mismatch sample of the trip bench at ss, 1.60 V, with the mean and the two read points:
+
+![Trip resistance under mismatch](datasheet/trip_resistance.png)
+
+Access time at each corner and temperature end:
+
+![Access time](datasheet/access_time.png)
+
+Copy error of both legs over the sense-node swing at 1.60 V and the trip current. The mirror bench of the CI run on
+8177980 did not write these curves yet. They come from the mirror bench run at each corner by `signoff sim` on commit
+1b0eefd, on the drawn channel, and their peaks are the CI run's copy-error figures to the last digit:
+
+![Mirror copy error](datasheet/copy_error.png)
+
+Loop gain of both loops, with the case of least phase margin at each corner among the 5 kohm, 2 kohm and 400 ohm
+cells and both ends of the sense-node swing:
+
+![Clamp loop gain](datasheet/loop_fvf.png)
+
+![Boost loop gain](datasheet/loop_boost.png)
+
+Trip resistance against supply and temperature comes from the real-number model. The model is not built yet and
+this figure is still missing:
+
+![Trip resistance from the model](model_trip.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient. The read's noise is therefore
+an estimate from .noise on one sense channel held in the read state at DC. The bench (`make noise`, outside sign-off
+because the sign-off decks run with KLU, which breaks .noise) holds the wordline, wr, rel and track high, kick and
+sae low and en high, with bias_gen and the reference leg as in the circuit. The fuse is a bench resistor in series
+with the select device, set to the DC trip point where both sense nodes sit at one voltage. The output is
+v(snf, snr). The 64 kohm loads, the trip resistor and the fuse resistor each make thermal noise in the run. The 10 uA
+reference and the supply are ideal sources and make none.
+
+The band runs from 1 Hz to the bandwidth of the sense-node difference for a change of cell current, where it is
+3 dB down. A single pole there settles to 1% in 23 ns at tt and 16 ns at ss, -40 C, which matches the schematic's
+step settling in the CI run (22.3 ns and 16.2 ns). This is the band in which the sense nodes follow the cell. The
+read has no auto-zero, and slow noise acts as an offset of the read, which is why the band starts at 1 Hz. Each decade
+below 1 Hz would add about 0.13 mV in quadrature at tt. The latch resolves in about 2 ns and also sees the sense
+nodes' noise above the band, and the integral to 10 GHz is given as the bound.
+
+| Figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | ss, 1.60 V, 125 C |
+|---|---|---|---|
+| DC trip resistance, select device included | 2047 ohm | 2254 ohm | 2473 ohm |
+| Sense-node bandwidth | 32.4 MHz | 45.9 MHz | 25.3 MHz |
+| Noise of v(snf, snr), 1 Hz to the bandwidth | 1.30 mV rms | 1.48 mV rms | 1.47 mV rms |
+| Noise of v(snf, snr), 1 Hz to 10 GHz | 2.37 mV rms | 2.28 mV rms | 2.37 mV rms |
+| The same as trip resistance, in the band and to 10 GHz | 3.5 ohm, 6.3 ohm | 4.4 ohm, 6.9 ohm | 4.1 ohm, 6.7 ohm |
+| Sense-node difference with a 500 ohm fuse | +749 mV | +482 mV | +433 mV |
+| Sense-node difference with a 5 kohm fuse | -457 mV | -417 mV | -451 mV |
+
+The smallest sense-node difference at a read point is about 180 times the wide-band noise. Referred to the trip
+resistance, the noise is under 7 ohm rms against a mismatch sigma of 144 ohm at -40 C and 191 ohm at 125 C, and it
+adds less than 0.2% to the trip spread. The loads, the trip resistor and the fuse contribute 0.26 mV, 0.22 mV and
+0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The figures are from `make noise` on commit
+9ceae62, on the schematic channel. The ss runs take the kit's ss section with the high resistor and capacitor
+parameters, as the sign-off corner does.
