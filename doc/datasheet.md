@@ -184,7 +184,9 @@ nodes' noise above the band, and the integral to 10 GHz is given as the bound.
 | Sense-node difference with a 500 ohm fuse | +749 mV | +482 mV | +433 mV |
 | Sense-node difference with a 5 kohm fuse | -457 mV | -417 mV | -451 mV |
 
-The smallest sense-node difference at a read point is about 180 times the wide-band noise. Referred to the trip
+The DC trip point is not the trip bench's, whose means of 2198 ohm at -40 C and 2663 ohm at 125 C come from reads
+strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is
+about 180 times the wide-band noise. Referred to the trip
 resistance, the noise is under 7 ohm rms against a mismatch sigma of 144 ohm at -40 C and 191 ohm at 125 C, and it
 adds less than 0.2% to the trip spread. The loads, the trip resistor and the fuse contribute 0.26 mV, 0.22 mV and
 0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The figures are from `make noise` on commit
