@@ -26,8 +26,17 @@ XM5 vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XM6 vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * same size as the clamp device, so the bitline sits at the voltage across XR2
 XM7 vclamp vclamp clampsource vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-* 5 kohm, 0.10 V at ib1
-XR2 clampsource vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+* half of the 0.10 V is ib1 in XR2 and XR4 in parallel, and half is the diode voltage divided by XR4 and XR2
+* the divided half does not follow the resistor corner, and the diode voltage falls with temperature as the resistors rise
+XR2 clampsource vss vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+XR4 diode clampsource vss sky130_fd_pr__res_high_po w=1.41 l=110.8
+* four pbias units, 40 uA, so the diode keeps about half of it beside the 20 uA taken by XR4
+XM35 diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM36 diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM37 diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM38 diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* W=16 L=0.5, whose fall with temperature gave the narrowest level over corners
+XM39 diode diode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * vcasp replica
 * 4.17 kohm stands in for the shunt at the trip current, 0.25 V at 60 uA
