@@ -2,9 +2,9 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout plot test read crossings signoff clean
+.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings signoff clean
 
-all: netlists layout
+all: netlists layout flow sequencer-netlist
 
 # the committed array netlists must be the ones that their generator types out
 netlists: build/fuse_array.spice build/fuse_array_intact.spice
@@ -28,6 +28,32 @@ build/layout/sense_channel.gds: layout/sense_channel.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sense_channel.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# the sequencer through the stock OpenROAD flow on sky130hd, about a minute on two cores
+FLOW_RESULTS = build/flow/results/sky130hd/autoload_seq/base
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/autoload_seq.sv flow/config.mk flow/constraint.sdc flow/run_flow.tcl
+	$(TCLSH) flow/run_flow.tcl
+
+# the flow's final netlist, fill and tap cells included, as one subcircuit over the kit's cell netlists
+OPENROAD ?= openroad
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_PORTS = clk rst_n read_en addr0 addr1 addr2 addr3 data0 data1 data2 data3 data4 data5 data6 data7 \
+	data_valid autoload_done read_error en rd a0 a1 a2 a3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid vdd vss
+sequencer-netlist: build/seq/autoload_seq.spice
+
+build/seq/autoload_seq.spice: $(FLOW_RESULTS)/6_final.odb scripts/cell_spice.tcl
+	mkdir -p build/seq
+	CELL_SPICE_ARGS="$(FLOW_RESULTS)/6_final.odb autoload_seq {$(KIT_CELLS)} $@ $(SEQUENCER_PORTS)" \
+		$(OPENROAD) -no_init -no_splash -threads 1 -exit scripts/cell_spice.tcl > build/seq/cell_spice.log 2>&1 \
+		|| { cat build/seq/cell_spice.log; exit 1; }
+	test -s $@
+
+# the netlist as transistors: an autoload start at tt and the power-down current at ff, two ngspice runs one
+# after the other on one core, about 7 min
+sequencer-spice: build/seq/autoload_seq.spice
+	$(TCLSH) scripts/sequencer_spice.tcl $< build/seq/check
 
 # the layout plot kept in doc/, drawn with the klayout module of the kit's Python
 PYTHON_EXE ?= python3
