@@ -23,5 +23,4 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
 # a small clock tree for about 25 flops
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
