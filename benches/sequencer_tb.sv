@@ -194,7 +194,7 @@ module sequencer_tb;
     endtask
 
     initial begin
-        int cycles, valid_before, error_before, starts_before;
+        int cycles;
         logic [7:0] held;
 
         // autoload at 20 MHz
