@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: read_check.tcl ?READS VDD PATTERN?
+# usage: read_check.tcl ?READS VDD? ?PATTERN?
 # defaults: $SIGNOFF_DIR/reads.txt, $SIGNOFF_VDD, tests/cases/pattern.txt
 
 # a read starts at a rising clk edge with rd high; its word is taken at the next rising edge,
@@ -113,12 +113,12 @@ proc read_pattern {path} {
 
 if {[llength $argv] == 3} {
     lassign $argv reads_path vdd pattern_path
-} elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)] && [info exists env(SIGNOFF_VDD)]} {
+} elseif {[llength $argv] <= 1 && [info exists env(SIGNOFF_DIR)] && [info exists env(SIGNOFF_VDD)]} {
     set reads_path [file join $env(SIGNOFF_DIR) reads.txt]
     set vdd $env(SIGNOFF_VDD)
-    set pattern_path tests/cases/pattern.txt
+    set pattern_path [expr {[llength $argv] == 1 ? [lindex $argv 0] : "tests/cases/pattern.txt"}]
 } else {
-    fail "usage: read_check.tcl READS VDD PATTERN, or run as a signoff post script"
+    fail "usage: read_check.tcl READS VDD PATTERN, or run as a signoff post script with an optional PATTERN"
 }
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "supply '$vdd' is not a positive number"

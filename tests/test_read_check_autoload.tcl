@@ -147,4 +147,26 @@ expect autoload_check_missing_done_vector_fails {$status != 0}
 lassign [run_checker [waveform no_data_column {drop v(data3)}]] status output
 expect autoload_check_missing_data_vector_fails {$status != 0}
 
+# as a post script: the waveform from $SIGNOFF_DIR/reads.txt and the pattern from its one argument
+set post [file join $folder post]
+file mkdir $post
+file copy -force [waveform post_clean {}] [file join $post reads.txt]
+proc run_post {arguments} {
+    global checker post vdd
+    set ::env(SIGNOFF_DIR) $post
+    set ::env(SIGNOFF_VDD) $vdd
+    set status [catch {exec tclsh $checker {*}$arguments 2>@1} output]
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    list $status $output
+}
+set root_dir [pwd]
+cd $root
+lassign [run_post {}] status output
+expect autoload_check_post_default_pattern {$status == 0 && [figure $output errors] == 0}
+lassign [run_post [list [file join $root tests cases pattern_intact.txt]]] status output
+expect autoload_check_post_other_pattern {$status == 0 && [figure $output errors] > 0}
+lassign [run_post [list [file join $folder absent_pattern.txt]]] status output
+expect autoload_check_post_missing_pattern_fails {$status != 0}
+cd $root_dir
+
 if {![info exists env(KEEP)]} {file delete -force $folder}
