@@ -43,8 +43,12 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
    * - DR5
      - A 10 kohm vclamp replica resistor puts the bitline at 0.05 V, which halves every leg current.
      - medium
-     - The replica resistor in bias_gen is 0.10 V / IB1, 5 kohm at 20 uA.
-     - mirror bench prints vbl at every corner
+     - The replica in bias_gen sets 0.10 V across its source resistors: half of it is IB1 in two resistors in
+       parallel and half is a diode voltage divided by the same two resistors, which follows neither the
+       resistor corner nor, to first order, temperature. The bitline stays within 0.08 V to 0.12 V at the five
+       sign-off corners and at the seven crossings (0.0903 V to 0.1096 V; the analysis and three attempts are in
+       the record Bitline level over corners).
+     - mirror bench prints vbl at every corner; make crossings
    * - DR6
      - The shunt drain sits one cascode VSG above vcasp, which falls with current, so at the trip current the
        output cascode is left 0.03 to 0.16 V and the copy error near the top of the swing is far above 1%.

@@ -95,7 +95,7 @@ the figure of the CI run on commit 8177980.
 | Sense-node overshoot after the same step | 10% | 0.32% | ss | extracted | CI, 8177980 |
 | Trip resistance, model against transistors | 10% | not built yet | | model | |
 | Sequencer bench failures, unknown outputs after reset, flow violations and slack | 0 | not built yet | | | |
-| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.37 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, 9ceae62 |
+| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.37 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, ba38a99 |
 
 The loop bench breaks both loops at cell ports, so its margins are taken on the schematic leaves. The step rows
 close the same loops on the drawn channel. The power-down current is read 318 ns to 418 ns after en falls, while
@@ -141,7 +141,7 @@ Access time at each corner and temperature end:
 
 Copy error of both legs over the sense-node swing at 1.60 V and the trip current. The mirror bench of the CI run on
 8177980 did not write these curves yet. They come from the mirror bench run at each corner by `signoff sim` on commit
-1b0eefd, on the drawn channel, and their peaks are the CI run's copy-error figures to the last digit:
+94a3454, on the drawn channel, and their peaks are the CI run's copy-error figures to the last digit:
 
 ![Mirror copy error](datasheet/copy_error.png)
 
@@ -190,5 +190,5 @@ about 180 times the wide-band noise. Referred to the trip
 resistance, the noise is under 7 ohm rms against a mismatch sigma of 144 ohm at -40 C and 191 ohm at 125 C, and it
 adds less than 0.2% to the trip spread. The loads, the trip resistor and the fuse contribute 0.26 mV, 0.22 mV and
 0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The figures are from `make noise` on commit
-9ceae62, on the schematic channel. The ss runs take the kit's ss section with the high resistor and capacitor
+ba38a99, on the schematic channel. The ss runs take the kit's ss section with the high resistor and capacitor
 parameters, as the sign-off corner does.

@@ -101,7 +101,7 @@ Inputs are driven by a sky130_fd_sc_hd__buf_2 and outputs carry 20 fF.
 cores. It repairs at two corners, slow (sky130_fd_sc_hd__ss_n40C_1v60, the slowest Liberty at 1.60 V) and fast
 (sky130_fd_sc_hd__ff_n40C_1v95, the fastest), with DONT_BUFFER_PORTS = 1 and a clock tree of
 sky130_fd_sc_hd__clkbuf_2 without dummy loads. The figures below are from `make all` and the sequencer and flow
-benches on commit 027ca30, after `make clean`.
+benches on commit 2026232, after `make clean`.
 
 | Figure | Value |
 |---|---|
@@ -135,7 +135,7 @@ since the kit's cell netlists give sizes such as `w=650000u`, which are right on
 `scale=1.0u`. The second runs the whole autoload at ff, 1.98 V, 125 C and measures the supply current in power-down,
 first with clk still running at 20 MHz, then with it stopped.
 
-| Figure (make sequencer-spice on commit 027ca30) | Value |
+| Figure (make sequencer-spice on commit 2026232) | Value |
 |---|---|
 | supply current while reading, tt, 1.80 V, 27 C, 20 MHz | 18.1 uA |
 | power-down, ff, 1.98 V, 125 C, clk running at 20 MHz | 0.419 uA |
@@ -172,7 +172,7 @@ each on either view.
 
 The planted fault `early_sample` (`tests/faults/early_sample.patch`) makes the sequencer expect each word at the
 edge after the request instead of the one after that. In `signoff run signoff/pistil_fuse.toml --only faults` on
-commit a152ad7 the bench counted 138 failures with it, on the RTL.
+commit 4594488 the bench counted 138 failures with it, on the RTL.
 
 `benches/flow.tcl` is the command bench `flow`. It takes the detailed router's last violation count and checks it
 against the router's DRC report, then runs OpenSTA on `6_final.odb` with its extracted parasitics once per corner,
