@@ -25,8 +25,8 @@ module read_path;
     // sense nodes and latch
     real load_fuse_ohm;
     real load_reference_ohm;
-    real strobe_fraction_fuse;
-    real strobe_fraction_reference;
+    real settled_fraction_fuse;
+    real settled_fraction_reference;
 
     // delays
     real decode_ns;
@@ -60,8 +60,8 @@ module read_path;
         else if (name == "output_reference_ohm") begin output_reference_ohm = value; assign_parameter = 14; end
         else if (name == "load_fuse_ohm") begin load_fuse_ohm = value; assign_parameter = 15; end
         else if (name == "load_reference_ohm") begin load_reference_ohm = value; assign_parameter = 16; end
-        else if (name == "strobe_fraction_fuse") begin strobe_fraction_fuse = value; assign_parameter = 17; end
-        else if (name == "strobe_fraction_reference") begin strobe_fraction_reference = value; assign_parameter = 18; end
+        else if (name == "settled_fraction_fuse") begin settled_fraction_fuse = value; assign_parameter = 17; end
+        else if (name == "settled_fraction_reference") begin settled_fraction_reference = value; assign_parameter = 18; end
         else if (name == "decode_ns") begin decode_ns = value; assign_parameter = 19; end
         else if (name == "wordline_ns") begin wordline_ns = value; assign_parameter = 20; end
         else if (name == "settle_ns") begin settle_ns = value; assign_parameter = 21; end
@@ -105,7 +105,7 @@ module read_path;
         if (select_ohm < 0 || replica_ohm < 0 || trip_resistor_ohm <= 0 || load_fuse_ohm <= 0 ||
                 load_reference_ohm <= 0 || copy_ratio_fuse <= 0 || copy_ratio_reference <= 0 ||
                 output_fuse_ohm <= 0 || output_reference_ohm <= 0 || clamp_fuse_v <= 0 || clamp_reference_v <= 0 ||
-                strobe_fraction_fuse <= 0 || strobe_fraction_reference <= 0)
+                settled_fraction_fuse <= 0 || settled_fraction_reference <= 0)
             $fatal(1, "read_path: %s holds a resistance, ratio, level or fraction that is not positive", file_name);
     endtask
 
@@ -135,9 +135,9 @@ module read_path;
             copy_level_reference_v, output_reference_ohm, load_reference_ohm);
     endfunction
 
-    // the latch compares the two sense nodes as far as each has settled at the strobe; a blown fuse reads 1
+    // the latch compares the two sense nodes as far as each has settled when it decides; a blown fuse reads 1
     function automatic bit blown(input real fuse_ohm);
-        blown = strobe_fraction_reference * sense_reference() > strobe_fraction_fuse * sense_fuse(fuse_ohm);
+        blown = settled_fraction_reference * sense_reference() > settled_fraction_fuse * sense_fuse(fuse_ohm);
     endfunction
 
     // clock edge to the latch decision, and to dvalid
