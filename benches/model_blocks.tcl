@@ -357,6 +357,52 @@ proc model::model_trip {binary parameters pattern select_ohm} {
     expr {[dict get $search rfuse] + $select_ohm}
 }
 
+# dc and time-out block runs in the current folder, as one dict of the static parameters and timeout_ns
+proc model::block_parameters {includes channel_schematic vdd} {
+    set stream [open model_blocks.sp w]
+    puts -nonewline $stream [block_deck $includes [load_of $channel_schematic]]
+    close $stream
+    set static [static_parameters [batch model_blocks.sp model_blocks.log]]
+
+    set stream [open model_timeout.sp w]
+    puts -nonewline $stream [timeout_deck $includes]
+    close $stream
+    set lines [batch model_timeout.sp model_timeout.log]
+    if {[trip::value $lines valid_max] > $vdd / 2.0} {
+        error "dvalid rose in the timer's read with no done"
+    }
+    dict set static timeout_ns [trip::value $lines timeout_ns]
+    return $static
+}
+
+# the trip bench in the project's root, which writes its column deck trip.sp into the run folder; its output
+proc model::trip_bench {root arguments} {
+    set here [pwd]
+    cd $root
+    set status [catch {exec tclsh [file join $root benches trip.tcl] {*}$arguments 2>@1} output]
+    cd $here
+    if {$status} {
+        error "the trip bench failed: $output"
+    }
+    if {[trip::value [split $output \n] reads_ok] != 1} {
+        error "the trip bench's reads of 500 ohm and 5 kohm failed, so the column has no trip point to compare"
+    }
+    return $output
+}
+
+# every parameter of the model, the timing from reads of the trip bench's column deck in the current folder
+proc model::parameters {static vdd} {
+    variable blown_fuse_ohm
+    variable wake_ns
+    set stream [open model_read.sp w]
+    puts -nonewline $stream [read_deck trip.sp]
+    close $stream
+    file delete -force model_read.log
+    set levels [list [dict get $static copy_level_fuse_v] [dict get $static copy_level_reference_v]]
+    set timing [timing_parameters model_read.sp $vdd $static $levels model_read.log]
+    dict merge $static $timing [dict create blown_fuse_ohm $blown_fuse_ohm wake_ns $wake_ns]
+}
+
 proc model::error_pct {model transistors} {
     if {![string is double -strict $model] || ![string is double -strict $transistors] || $transistors <= 0 || $model <= 0} {
         error "no error figure from trip resistances '$model' and '$transistors'"
