@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings signoff clean
+.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings model-records signoff clean
 
 all: netlists layout flow sequencer-netlist
 
@@ -120,6 +120,23 @@ noise:
 			grep -E "^$$name +=" $$folder/noise.log || { echo "noise: $$folder/noise.log has no $$name"; exit 1; }; \
 		done; \
 	done
+
+# the model's trip resistance over supply and temperature at each process corner, outside sign-off: the model bench
+# at the five sign-off corners, then block simulations and the model's trip search at 90 points on the drawn channel
+# that the bench's run extracted
+MODEL_RUN = build/model-bench
+RECORD_JOBS ?= 3
+MODEL_CAPTION = Lines: the model, make model-records on commit $$(git describe --always --dirty), block simulations at each point, passives as at the sign-off corner of each process. Circles: the transistor trip search of the model bench in the same run.
+
+model-records: netlists layout
+	@echo "model-records: the model bench at 5 corners, then 90 points of block simulations, about 45 CPU min, $(RECORD_JOBS) runs at a time"
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) model -j $(RECORD_JOBS) --out $(MODEL_RUN)
+	$(TCLSH) scripts/model_records.tcl bench $(MODEL_RUN) model/trip_transistors.csv
+	OMP_NUM_THREADS=1 $(TCLSH) scripts/model_records.tcl $(MODEL_RUN)/spec/model/tt/cells.spice build/model-records \
+		model/trip_records.csv model/parameters_tt.txt $(RECORD_JOBS)
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y python3-matplotlib
+	$(PLOT_PYTHON) scripts/model_trip_plot.py model/trip_records.csv model/trip_transistors.csv doc/model_trip.png \
+		"$(MODEL_CAPTION)"
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
