@@ -7,6 +7,7 @@ namespace eval model {
     # the specification's wake time, which the timer does not set
     variable wake_ns 200.0
     variable timing_stop 60e-9
+    variable held_stop 100e-9
     variable simulator {stdbuf -oL ngspice}
     variable search_low 1000.0
     variable search_high 4000.0
@@ -268,16 +269,58 @@ proc model::timed_read {channel vdd rfuse} {
     return [dict merge $result [values $lines {snf_v snr_v}]]
 }
 
+# the same deck with sae held at vss through 1 ohm, against which the timer's buffer cannot lift it, so the latch
+# never decides and the read runs on with the wordline high
+proc model::held_deck {text} {
+    if {[regsub -line -nocase {^\.end[ \t]*$} $text "rsaehold sae 0 1\n.end" text] != 1} {
+        error "the column deck has no single .end line"
+    }
+    return $text
+}
+
+# both sense nodes in a read that never strobes, as their means over its last clock period; the clock edges ripple
+# both nodes alike by about 2%, so only their ratio must hold still, within 0.5% over the last 20 ns
+proc model::settled_levels {channel vdd rfuse} {
+    variable held_stop
+    set settings [dict create step 0.1e-9 largest 0.5e-9]
+    trip::transient $channel $settings {wake 0} $rfuse $held_stop
+    set period_start [expr {$held_stop - 50e-9}]
+    set earlier [expr {$held_stop - 20e-9}]
+    set lines [trip::command $channel [join [list \
+        "meas tran done_max max v(done)" \
+        "meas tran wordline_v find v(wl0) at=$held_stop" \
+        "meas tran snf_mean avg v(snf) from=$period_start to=$held_stop" \
+        "meas tran snr_mean avg v(snr) from=$period_start to=$held_stop" \
+        "meas tran snf_v find v(snf) at=$held_stop" \
+        "meas tran snr_v find v(snr) at=$held_stop" \
+        "meas tran snf_before find v(snf) at=$earlier" \
+        "meas tran snr_before find v(snr) at=$earlier"] \n]]
+    set found [values $lines {done_max wordline_v snf_mean snr_mean snf_v snr_v snf_before snr_before}]
+    dict with found {}
+    if {$done_max > $vdd / 2.0 || $wordline_v < 0.9 * $vdd} {
+        error "the held read at $rfuse ohm decided or dropped its wordline"
+    }
+    if {$snf_mean <= 0.05 || $snr_mean <= 0.05 || $snr_v <= 0 || $snr_before <= 0} {
+        error "a sense node of the held read at $rfuse ohm did not rise: [format {%.4f V and %.4f V} $snf_mean $snr_mean]"
+    }
+    set ratio [expr {$snf_v / $snr_v}]
+    set ratio_before [expr {$snf_before / $snr_before}]
+    if {abs($ratio - $ratio_before) > 0.005 * $ratio} {
+        error "the sense nodes of the held read at $rfuse ohm had not settled: [format {ratio %.4f, and %.4f 20 ns before} $ratio $ratio_before]"
+    }
+    return [list $snf_mean $snr_mean]
+}
+
 proc model::read_ns {read} {
     expr {[dict get $read decode_ns] + [dict get $read wordline_ns] + [dict get $read settle_ns] +
         [dict get $read strobe_ns] + [dict get $read done_ns]}
 }
 
-# delays of the later of an intact and a blown read, and the share of its dc level that each sense node has reached
-# when the latch decides, in a read at the block deck's fuse resistance
+# delays of the later of an intact and a blown read, and the share of its settled level that each sense node has
+# reached when the latch decides, in a read at the block deck's fuse resistance
 # Near the trip point the latch decides while both nodes still rise, and at slow nfets and high temperature it waits
 # several ns after sae for them to reach its input pair's threshold, so the nodes are taken at done and not at sae.
-proc model::timing_parameters {read_deck vdd static dc_levels log} {
+proc model::timing_parameters {read_deck held_deck vdd static log} {
     variable block_fuse_ohm
     variable blown_fuse_ohm
     variable simulator
@@ -291,18 +334,24 @@ proc model::timing_parameters {read_deck vdd static dc_levels log} {
     if {$status} {
         return -options $options $message
     }
+    set channel [trip::open_session $held_deck $simulator $log]
+    set status [catch {settled_levels $channel $vdd $block_fuse_ohm} levels options]
+    trip::close_session $channel
+    if {$status} {
+        return -options $options $levels
+    }
     if {[dict get $intact blown] || ![dict get $blown blown]} {
         error "the timing reads did not read an intact cell as 0 and a blown cell as 1"
     }
     set slower [expr {[read_ns $intact] >= [read_ns $blown] ? $intact : $blown}]
     set result [dict filter $slower key *_ns]
-    lassign $dc_levels snf snr
+    lassign $levels snf snr
     dict set result settled_fraction_fuse [expr {[dict get $near snf_v] / $snf}]
     dict set result settled_fraction_reference [expr {[dict get $near snr_v] / $snr}]
     foreach name {settled_fraction_fuse settled_fraction_reference} {
         set fraction [dict get $result $name]
         if {$fraction <= 0.05 || $fraction > 1.5} {
-            error "$name is $fraction, so a sense node had not risen when the latch decided or is far above its dc level"
+            error "$name is $fraction, so a sense node had not risen when the latch decided or is far above its settled level"
         }
     }
     return $result
@@ -394,12 +443,15 @@ proc model::trip_bench {root arguments} {
 proc model::parameters {static vdd} {
     variable blown_fuse_ohm
     variable wake_ns
+    set text [read_deck trip.sp]
     set stream [open model_read.sp w]
-    puts -nonewline $stream [read_deck trip.sp]
+    puts -nonewline $stream $text
+    close $stream
+    set stream [open model_held.sp w]
+    puts -nonewline $stream [held_deck $text]
     close $stream
     file delete -force model_read.log
-    set levels [list [dict get $static copy_level_fuse_v] [dict get $static copy_level_reference_v]]
-    set timing [timing_parameters model_read.sp $vdd $static $levels model_read.log]
+    set timing [timing_parameters model_read.sp model_held.sp $vdd $static model_read.log]
     dict merge $static $timing [dict create blown_fuse_ohm $blown_fuse_ohm wake_ns $wake_ns]
 }
 

@@ -87,7 +87,10 @@ proc records::row {parameters} {
     variable columns
     join [lmap name $columns {
         set value [dict get $parameters $name]
-        expr {[string is double -strict $value] && $name ni {vdd temp} ? [format %.6g $value] : $value}
+        if {$name ni {process vdd temp}} {
+            set value [format %.6g $value]
+        }
+        set value
     }] ,
 }
 
@@ -204,28 +207,30 @@ proc records::bench {run csv} {
     close $stream
 }
 
-if {[lindex $argv 0] eq "bench"} {
-    if {[catch {records::bench {*}[lrange $argv 1 end]} message]} {
-        puts stderr "model_records: $message"
-        exit 1
-    }
-} elseif {[lindex $argv 0] eq "point"} {
-    if {[catch {records::point {*}[lrange $argv 1 end]} result]} {
-        puts stderr "model_records: $result"
-        exit 1
-    }
-    puts "record $result"
-} else {
-    lassign $argv netlist work records nominal jobs
-    if {$nominal eq ""} {
-        puts stderr "usage: model_records.tcl NETLIST WORK RECORDS NOMINAL ?JOBS?"
-        exit 2
-    }
-    if {$jobs eq ""} {
-        set jobs 3
-    }
-    if {[catch {records::main $netlist $work $records $nominal $jobs} message]} {
-        puts stderr "model_records: $message"
-        exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "bench"} {
+        if {[catch {records::bench {*}[lrange $argv 1 end]} message]} {
+            puts stderr "model_records: $message"
+            exit 1
+        }
+    } elseif {[lindex $argv 0] eq "point"} {
+        if {[catch {records::point {*}[lrange $argv 1 end]} result]} {
+            puts stderr "model_records: $result"
+            exit 1
+        }
+        puts "record $result"
+    } else {
+        lassign $argv netlist work records nominal jobs
+        if {$nominal eq ""} {
+            puts stderr "usage: model_records.tcl NETLIST WORK RECORDS NOMINAL ?JOBS?"
+            exit 2
+        }
+        if {$jobs eq ""} {
+            set jobs 3
+        }
+        if {[catch {records::main $netlist $work $records $nominal $jobs} message]} {
+            puts stderr "model_records: $message"
+            exit 1
+        }
     }
 }

@@ -34,7 +34,7 @@ def main():
     records = read_rows(records_path, ["process", "vdd", "temp", "model_trip_ohm"])
     transistors = read_rows(transistors_path, ["process", "vdd", "temp", "transistor_trip_ohm"])
 
-    figure, axes = plt.subplots(figsize=(7.5, 4.8), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.5, 4.8), dpi=90)
 
     # model curves, one per process and supply
     for process in PROCESSES:

@@ -182,12 +182,16 @@ check model_read_deck_saves {
     refuses {no single .save} {model::read_deck [standin model_read_standin.sp {".save v(clk) v(dvalid)" ""}]}
 }
 
-proc timing {edits} {
+proc timing {edits {held_edits {}}} {
     set deck [file join $::work timing[incr ::serial].sp]
     set stream [open $deck w]
     puts -nonewline $stream [model::read_deck [standin model_read_standin.sp $edits]]
     close $stream
-    model::timing_parameters $deck 1.8 {intact_fuse_ohm 400} {1.2 0.5} [file join $::work timing.log]
+    set held [file join $::work held[incr ::serial].sp]
+    set stream [open $held w]
+    puts -nonewline $stream [model::held_deck [model::read_deck [standin model_held_standin.sp $held_edits]]]
+    close $stream
+    model::timing_parameters $deck $held 1.8 {intact_fuse_ohm 400} [file join $::work timing.log]
 }
 
 check model_timing_known_edges {
@@ -223,6 +227,20 @@ check model_timing_unrisen_node_fails {
 
 check model_timing_missing_edge_fails {
     refuses {sae_s} {timing {"vsae sae 0 pwl(0 0 20n 0 20.2n {vdd} 26n {vdd} 26.2n 0)" "vsae sae 0 0"}}
+}
+
+check model_timing_held_read_checked {
+    refuses {decided} {timing {} {"vdone done 0 0" "vdone done 0 pwl(0 0 30n 0 30.2n {vdd})"}}
+    refuses {had not settled} {timing {} {"bsnf snf 0 v = 1.2" "bsnf snf 0 v = (1.2 - 2e6 * time)"}}
+    refuses {did not rise} {timing {} {"bsnr snr 0 v = 0.5" "bsnr snr 0 v = 0.01"}}
+}
+
+check model_held_deck {
+    set text [model::held_deck "title\nr1 a 0 1\n.end\n"]
+    if {![regexp -line {^rsaehold sae 0 1$} $text] || ![regexp {\n\.end\n$} $text]} {
+        error "no hold of sae before .end: $text"
+    }
+    refuses {no single .end} {model::held_deck "title\nr1 a 0 1\n"}
 }
 
 check model_timing_broken_simulator_fails {
