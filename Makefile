@@ -126,7 +126,9 @@ noise:
 # that the bench's run extracted
 MODEL_RUN = build/model-bench
 RECORD_JOBS ?= 3
-MODEL_CAPTION = Lines: the model, make model-records on commit $$(git describe --always --dirty), block simulations at each point, passives as at the sign-off corner of each process. Circles: the transistor trip search of the model bench in the same run.
+# the commit is taken before the recipe, which rewrites model/parameters_tt.txt
+MODEL_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
+MODEL_CAPTION = Lines: the model, make model-records on commit $(MODEL_COMMIT), block simulations at each point, passives as at the sign-off corner of each process. Circles: the transistor trip search of the model bench in the same run.
 
 model-records: netlists layout
 	@echo "model-records: the model bench at 5 corners, then 90 points of block simulations, about 45 CPU min, $(RECORD_JOBS) runs at a time"

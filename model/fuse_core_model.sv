@@ -179,6 +179,7 @@ module fuse_core_model (
         int word;
         string line;
         string first;
+        string text;
         string rest;
         logic [7:0] bits;
         bit [15:0] given;
@@ -190,9 +191,14 @@ module fuse_core_model (
             fields = $sscanf(line, "%s", first);
             if (fields <= 0 || first.substr(0, 0) == "#")
                 continue;
-            fields = $sscanf(line, "%d %b %s", word, bits, rest);
-            if (fields != 2 || word < 0 || word > 15 || $isunknown(bits))
+            fields = $sscanf(line, "%d %s %s", word, text, rest);
+            if (fields != 2 || word < 0 || word > 15 || text.len() != 8)
                 $fatal(1, "fuse_core_model: unreadable pattern line '%s' in %s", line, file_name);
+            for (int k = 0; k < 8; k++) begin
+                if (text[k] != "0" && text[k] != "1")
+                    $fatal(1, "fuse_core_model: unreadable pattern line '%s' in %s", line, file_name);
+                bits[7 - k] = text[k] == "1";
+            end
             if (given[word])
                 $fatal(1, "fuse_core_model: %s gives word %0d twice", file_name, word);
             given[word] = 1;
