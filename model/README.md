@@ -110,3 +110,10 @@ reads (for its column deck) and the model's trip search at every process corner,
 the leaf schematics). The passives of each process are those of its sign-off corner. It writes
 `trip_records.csv` (the model at every point), `trip_transistors.csv` (the bench's figures) and the plot
 `doc/model_trip.png`.
+
+## Limits
+
+The model has no mismatch and no latch offset, so it gives the nominal trip point only. The settled fractions are
+taken in a read at 2 kohm at every point, so they are least exact where the trip resistance lies furthest from it
+(2.73 kohm at ss, 1.60 V, 125 C in the records). Only the five sign-off corners are compared with the transistors;
+the other points of the records are the model's alone.
