@@ -75,7 +75,7 @@ blown_fuse_ohm and an intact one at intact_fuse_ohm. `+fuse_ohm=R` sets every ce
 
 The command bench `model` runs at each sign-off corner: the dc block deck and the timer alone, the trip bench's own
 search on the transistors (which writes its column deck), three reads on that deck for the timing and the settled
-fractions, and a bisection of the model in Icarus over the fuse resistance from 1 to 4 kohm in 16 steps
+fractions and a fourth with sae held low, and a bisection of the model in Icarus over the fuse resistance from 1 to 4 kohm in 16 steps
 (`trip_probe.sv` reads word 0 once after the wake). It prints every parameter, the model's and the transistors' trip
 resistance, select device included, and trip_error_pct. The block deck uses the leaf schematics, while the trip
 search and the reads run the drawn channel.
