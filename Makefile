@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings model-records signoff clean
+.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings model-records autoload-5mhz signoff clean
 
 all: netlists layout flow sequencer-netlist
 
@@ -139,6 +139,11 @@ model-records: netlists layout
 	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y python3-matplotlib
 	$(PLOT_PYTHON) scripts/model_trip_plot.py model/trip_records.csv model/trip_transistors.csv doc/model_trip.png \
 		"$(MODEL_CAPTION)"
+
+# the sequencer's autoload at 5 MHz as transistors, once, outside sign-off: about 30 CPU minutes at tt
+autoload-5mhz: all
+	$(SIGNOFF) sim records/pistil_fuse.toml autoload_5mhz --corner tt --at vdd=1.8 --at temp=27 --out build/autoload-5mhz
+	@cat build/autoload-5mhz/spec/autoload_5mhz/*/post.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
