@@ -14,7 +14,7 @@ The sign-off corners tie each process corner to one supply, and the passives to 
 | ss_rclow_cold | ss | 1.60 V | -40 C | low | low |
 | ss_rclow_hot | ss | 1.60 V | 125 C | low | low |
 
-Run: `signoff sim crossings/pistil_fuse.toml mirror loop margin access --corner ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot -j 8 --out build/crossings` on commit 1dfc3cf.
+Run: `signoff sim crossings/pistil_fuse.toml mirror loop margin access --corner ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot -j 2 --out build/crossings` on commit 1576a59-dirty.
 
 ## Results
 
@@ -28,13 +28,13 @@ Blocks: fvf_clamp, boost_mirror.
 
 | Crossing | vbl (V) | copy_error_fuse_pct (%) | copy_error_ref_pct (%) | copy_error_pct (%) | Status |
 |---|---|---|---|---|---|
-| ss_cold_1v60 | 0.09896 | 0.1024 | 0.09066 | 0.1024 | met |
-| ss_cold_1v98 | 0.1094 | 0.0717 | 0.06473 | 0.0717 | met |
-| ff_hot_1v60 | 0.0927 | 0.3146 | 0.3711 | 0.3711 | met |
-| ff_rchigh_cold | 0.1033 | 0.04928 | 0.04412 | 0.04928 | met |
-| ff_rchigh_hot | 0.1211 | 0.109 | 0.08411 | 0.109 | met |
-| ss_rclow_cold | 0.0746 | 0.05669 | 0.07255 | 0.07255 | met |
-| ss_rclow_hot | 0.08866 | 0.1691 | 0.202 | 0.202 | met |
+| ss_cold_1v60 | 0.1028 | 0.11 | 0.09689 | 0.11 | met |
+| ss_cold_1v98 | 0.1096 | 0.07184 | 0.06484 | 0.07184 | met |
+| ff_hot_1v60 | 0.09267 | 0.3144 | 0.3708 | 0.3708 | met |
+| ff_rchigh_cold | 0.1032 | 0.04919 | 0.04405 | 0.04919 | met |
+| ff_rchigh_hot | 0.1063 | 0.08491 | 0.06805 | 0.08491 | met |
+| ss_rclow_cold | 0.09026 | 0.085 | 0.113 | 0.113 | met |
+| ss_rclow_hot | 0.09199 | 0.1857 | 0.2224 | 0.2224 | met |
 
 ## loop
 
@@ -42,13 +42,13 @@ Blocks: fvf_clamp, boost_mirror, boost_amp.
 
 | Crossing | fvf_pm_deg (deg) | boost_pm_deg (deg) | Status |
 |---|---|---|---|
-| ss_cold_1v60 | 71.07 | 69.95 | met |
-| ss_cold_1v98 | 70.01 | 69.9 | met |
-| ff_hot_1v60 | 79.36 | 67.8 | met |
-| ff_rchigh_cold | 71.92 | 68.91 | met |
-| ff_rchigh_hot | 75.5 | 73.28 | met |
-| ss_rclow_cold | 74.32 | 61.29 | met |
-| ss_rclow_hot | 77.24 | 63.26 | met |
+| ss_cold_1v60 | 71.76 | 70.23 | met |
+| ss_cold_1v98 | 71.13 | 69.91 | met |
+| ff_hot_1v60 | 80.04 | 67.8 | met |
+| ff_rchigh_cold | 73.05 | 68.91 | met |
+| ff_rchigh_hot | 77.97 | 72.25 | met |
+| ss_rclow_cold | 73.28 | 63.54 | met |
+| ss_rclow_hot | 77.58 | 63.79 | met |
 
 ## margin
 
@@ -70,10 +70,10 @@ Blocks: row_decoder, wl_driver, bias_gen, supply_switch, read_timer.
 
 | Crossing | access_ns (ns) | reads | errors (bits) | Status |
 |---|---|---|---|---|
-| ss_cold_1v60 | 26.62 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_cold_1v98 | 23.51 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ff_hot_1v60 | 18.24 | 2 | 0 | met |
-| ff_rchigh_cold | 23.99 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ff_rchigh_hot | 20.83 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_rclow_cold | 25.52 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
-| ss_rclow_hot | 20.93 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_cold_1v60 | 26.25 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_cold_1v98 | 23.24 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ff_hot_1v60 | 17.95 | 2 | 0 | met |
+| ff_rchigh_cold | 23.71 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ff_rchigh_hot | 20.72 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_rclow_cold | 22.18 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
+| ss_rclow_hot | 20.13 | 2 | 0 | stretch missed access_time_stretch (at most 20 ns) |
