@@ -64,8 +64,8 @@ test: netlists
 	$(TCLSH) tests/run.tcl
 
 # typical read of the whole array, each word against the pattern
-read: netlists layout
-	@echo "read: the array bench at tt, 1.80 V, 27 C (wake, 16 reads at 20 MHz), one ngspice run of about 4 min on one core, on the drawn channel; the 16 words follow when it ends"
+read: all
+	@echo "read: the array bench at tt, 1.80 V, 27 C (the sequencer's autoload from reset, 16 reads at 20 MHz), one ngspice run of about 7 min on one core, on the drawn channel; the 16 words follow when it ends"
 	$(SIGNOFF) sim $(CONFIG) array --corner tt --at vdd=1.8 --at temp=27
 	@cat build/signoff/pistil_fuse.sim.array/spec/array/*/post.log
 

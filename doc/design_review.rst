@@ -32,8 +32,10 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - A free-running clock in power-down draws more than the 5 uA limit in the sequencer's flops.
      - high
      - read_timer gates the core's clock with en through a latch, so nothing inside fuse_core toggles in
-       power-down. The sequencer's own clock gate is not built yet.
-     - supply bench with the clock at 20 MHz through power-down (row powerdown_current); the sequencer is pending
+       power-down. The sequencer clocks every flop through one sky130_fd_sc_hd__dlclkp_1, which stays open until
+       data_valid has fallen and which read_en and reset open again.
+     - supply bench with the clock at 20 MHz through power-down and the sequencer as transistors on a supply of
+       its own (row powerdown_current)
    * - DR4
      - The rows cause 220 to 310 CPU minutes of simulation, over the 30-minute target on 8 cores.
      - medium
@@ -88,9 +90,9 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - A user read from power-down presents read_en with addr = 5 for one cycle and then addr = 9. If the sequencer
        lets row_decoder register the address only after the four wake cycles, word 9 comes back flagged valid.
      - high
-     - Not built yet. The sequencer must capture addr with the accepted read_en and hold it at the core until the
-       read completes, and its bench must include a one-cycle request whose address then changes.
-     - pending (sequencer)
+     - The sequencer loads addr into a, the core's address, at the edge that accepts read_en, and holds it through
+       the wake until the word is taken.
+     - sequencer bench (row sequencer_bench): a one-cycle read of word 5 whose address then changes to 9
    * - R3
      - The end of dvalid was undefined. If dvalid falls a fixed delay after the read, a sequencer clocked at 5 MHz
        samples it after it has fallen and autoload waits forever.
@@ -98,15 +100,15 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - read_timer holds dvalid until a short hold time after the next rising clock edge, and the latches hold dout
        until the next read's strobe, so a sequencer samples both at its next edge at any clock rate up to 20 MHz.
      - read checker of the array, column and access benches (dvalid sampled before and after the next edge);
-       slow-clock bench at 5 MHz at tt and at ss, 1.60 V, -40 C (row slow_clock_read); the slow-clock autoload
-       run waits for the sequencer
+       slow-clock bench at 5 MHz at tt and at ss, 1.60 V, -40 C (row slow_clock_read); the sequencer bench's
+       autoload at 5 MHz around the core model; the sequencer's transistors in an autoload at 5 MHz, recorded
+       once outside sign-off (make autoload-5mhz)
 
 Layout, logic and model
 -----------------------
 
 The parts that follow the whole circuit (the drawn sense channel, the autoload sequencer, the model and the sign-off
-time) were reviewed once more by reading the specification, the plan and the circuit as built. P1 and P3 concern
-the sequencer, which is not built yet.
+time) were reviewed once more by reading the specification, the plan and the circuit as built.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +147,15 @@ the sequencer, which is not built yet.
    * - P1
      - A sequencer that samples dout and dvalid one edge early takes the previous word.
      - high
-     - Not built yet. The sequencer samples at the second edge after it drives the request, and the model of the
-       core holds dout and dvalid past the next edge as the core does.
-     - pending (sequencer bench, with a one-edge slip that must fail it)
+     - The sequencer samples at the second edge after it drives the request and reads every cycle, and the model
+       of the core holds dout and dvalid past the next edge as the core does.
+     - sequencer bench (row sequencer_bench) with the planted fault early_sample, which samples one edge early and
+       fails it; the array bench's autoload through the sequencer's transistors (rows pattern_typical and
+       pattern_low_supply)
    * - P3
      - The sequencer's leakage at ff, 125 C, with the analog part's 2.24 uA, can exceed the 5 uA power-down limit.
      - medium
-     - Not built yet. The sequencer stays near a dozen flops and the flow adds no port buffers.
-     - pending (supply bench with the sequencer as transistors, row powerdown_current)
+     - The flow adds no port buffers. The sequencer has 25 flops, more than the dozen planned (13 of control, the
+       8 of data, and 4 for the address of a request that waits), and its transistors draw 0.21 uA at ff, 1.98 V,
+       125 C with the clock stopped (make sequencer-spice), against the 2 uA that the plan gives it.
+     - supply bench with the sequencer as transistors on a supply of its own (row powerdown_current)

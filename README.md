@@ -11,27 +11,37 @@ voltage on a resistor load. The reference leg is the same circuit on a 2 kohm re
 replica of the select device, so the trip resistance is about 2.1 kohm, select device included. A StrongARM latch
 compares the two sense nodes. An intact fuse (about 400 ohm) reads 0 and a blown fuse (5 kohm or more) reads 1.
 
+The analog macro fuse_core is driven by autoload_seq, a small synthesisable SystemVerilog sequencer on the kit's
+sky130hd cells, which reads all 16 words after reset and serves single reads afterwards. A real-number SystemVerilog
+model of the read path, with its parameters taken from block simulations, is compared with the transistors at every
+corner and gives the records that are too long to simulate. The reference manual is the Datasheet in `doc/`.
+
 ## Block diagram
 
 ```
- clk rd en a[3:0]                                          iref (10 uA in)
-    |                                                         |
-    v                                                         v
- +------------+  ck wlen   +-------------+               +----------+
- | read_timer |----------->| row_decoder |               | bias_gen |  vclamp vcasp vlim pbias nbias
- |            |            | 17 wl_driver|               +----------+-------------------------------+
- +------------+            +-------------+                                                          |
-   |  ^   rel kick sae        | wl[15:0]     | wr                                                   |
-   |  |   |                   v              |                                                      |
-   |  |   |            +--------------+      |    8 x sense_channel                                 |
-   |  |   |            | 16 x 8       |      |   +------------------------------------------------+ |
-   |  |   |            | fuse_bit     |--bl--+-->| fvf_clamp -> boost_mirror (+ boost_amp) -> snf |<+
-   |  |   |            | array        |      +-->| ref_branch, fvf_clamp -> boost_mirror -> snr   |
-   |  |   |            +--------------+          | sense_latch(snr, snf)                          |--> dout[7:0]
-   |  |   +------------------------------------->|                                                |
+ clk rst_n read_en addr[3:0]                  data[7:0] data_valid autoload_done read_error
+    |                                                   ^
+    v                                                   |
+ +------------------------------------------------------------+
+ | autoload_seq (sky130hd cells, clock gate)                  |<------------- dout[7:0], dvalid ------+
+ +------------------------------------------------------------+                                        |
+    | clk en rd a[3:0]                                         iref (10 uA in)                          |
+    v                                                             v                                     |
+ +------------+  ck wlen   +-------------+               +----------+                                   |
+ | read_timer |----------->| row_decoder |               | bias_gen |  vclamp vcasp vlim pbias nbias    |
+ |            |            | 17 wl_driver|               +----------+-------------------------------+   |
+ +------------+            +-------------+                                                          |   |
+   |  ^   rel kick sae        | wl[15:0]     | wr                                                   |   |
+   |  |   |                   v              |                                                      |   |
+   |  |   |            +--------------+      |    8 x sense_channel                                 |   |
+   |  |   |            | 16 x 8       |      |   +------------------------------------------------+ |   |
+   |  |   |            | fuse_bit     |--bl--+-->| fvf_clamp -> boost_mirror (+ boost_amp) -> snf |<+   |
+   |  |   |            | array        |      +-->| ref_branch, fvf_clamp -> boost_mirror -> snr   |     |
+   |  |   |            +--------------+          | sense_latch(snr, snf)                          |-----+
+   |  |   +------------------------------------->|                                                | dout
    |  +---- done[7:0] ---------------------------+------------------------------------------------+
    v
- dvalid
+ dvalid (to autoload_seq)
 ```
 
 ## Results
@@ -101,6 +111,55 @@ high, and about 3 ns later the wordline and sae fall. If a latch has not decided
 is ended the same way with dvalid low. dout and dvalid hold until a hold time after the next rising clock edge, so a
 sequencer that samples at that edge sees them at any clock up to 20 MHz.
 
+## Sequencer
+
+autoload_seq (`rtl/autoload_seq.sv`) is the only logic outside fuse_core. Its description, with its registers,
+timing constraints and flow figures, is the document autoload_seq beside the RTL.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock, 20 MHz at most, also fuse_core's clock |
+| rst_n | in | reset, asserted low; autoload starts when it is released |
+| read_en | in | read request, sampled at a rising clock edge |
+| addr[3:0] | in | word address, captured at the edge that accepts read_en |
+| data[7:0] | out | the last word read, held in power-down |
+| data_valid | out | high for one cycle when data holds a new word |
+| autoload_done | out | high from the end of the autoload until the next reset |
+| read_error | out | high for one cycle in place of data_valid when a word failed every attempt |
+| en, rd, a[3:0] | out to fuse_core | power enable, read request and word address |
+| dout[7:0], dvalid | in from fuse_core | read data and its flag |
+
+The first edge after reset raises en. After four wake cycles the sequencer requests words 0 to 15, one every cycle,
+and takes each word at the second rising edge after its request, while the core already starts the next one. Each
+word is presented on data with data_valid for one cycle. After word 15 autoload_done rises and en falls. A read_en in
+power-down loads addr into the core's address at once and holds it through the wake until the word is taken, so a
+one-cycle request whose address then changes returns the word that it asked for. A read_en while the sequencer is
+busy waits, one deep, and is served as soon as the current word is taken. A read that ends without dvalid is
+retried three times, and a word that fails all four attempts gives read_error in place of data_valid, so the
+autoload always ends. Every flop is clocked through one sky130_fd_sc_hd__dlclkp_1, which stops the clock in
+power-down and stays open until data_valid has fallen.
+
+`make all` runs the kit's stock OpenROAD flow on the sequencer for sky130hd (`flow/`, slow and fast corners, a 5%
+derate, no port buffers) and types its final netlist out as SPICE over the kit's cell netlists
+(`build/seq/autoload_seq.spice`). The array and supply benches simulate that netlist as transistors with the macro.
+The Icarus bench around the core model, the reset test and the flow's timing are the command benches `sequencer`
+and `flow`.
+
+## Model
+
+The model (`model/fuse_core_model.sv`) holds the read path as the circuit's equations. The bitline sits at the clamp
+voltage, the cell current is that voltage over the fuse and select resistance, the shunt carries the cell current and
+the bleed less IB1, the copy is a quarter of it corrected by its output resistance, and each sense node is its copy
+current times its load. The latch decides on the two sense nodes as far as each has settled when it decides, and the
+access time is the sum of the decode, wordline, settling, strobe and done delays. As the core does, the model holds
+dout and dvalid until just after the next clock edge. Its description, with every parameter and the block simulation
+that gives it, is the document Read-path model beside it.
+
+The command bench `model` runs the block simulations at each corner through the sign-off netlists, searches the
+model's trip resistance in Icarus, searches the transistors' trip resistance with the trip bench's own finder, and
+prints their difference (row model_agreement). `make model-records` runs the model over supply and temperature at
+every process corner, which is too long for the transistors, and draws `doc/model_trip.png`.
+
 ## Layout
 
 One column's sense_channel is drawn by `layout/sense_channel.tcl`, which places the kit's device generators in Magic
@@ -147,24 +206,41 @@ the schematic's 133.9 um.
 | row_decoder | Ports ck, rd and en added, and wrb for the reference select driver | the address register needs the gated clock, and the reference gates follow the wordline timing |
 | sense_latch | Port en added; the cross-coupled pfets are LVT (W/L 2/0.35) | it resets the latch in power-down; with standard pfets the latch held both outputs near 0.65 V for more than 18 ns at ss, 1.60 V, -40 C with 20 mV at its inputs |
 | fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
+| bias_gen | The vclamp replica's 0.10 V is half IB1 in two res_high_po resistors in parallel and half a diode voltage divided by the same two resistors (W=16 L=0.5 diode fed by four pbias units) | IB1 times one resistor followed the resistor corner and temperature, and the bitline left 0.08 V to 0.12 V at two crossings (0.0746 V and 0.121 V); now 0.0903 V to 0.1096 V at the sign-off corners and every crossing (the record Bitline level over corners) |
+| autoload_seq | Port read_error added; a read_en while busy waits with its address; 25 flops (13 of control, 8 of data, 4 for the waiting address) where the plan has about a dozen | a word whose reads all fail must be reported and the autoload must still end; a request during the autoload must not be lost; the transistors leak 0.21 uA at ff, 1.98 V, 125 C with the clock stopped, a tenth of the 2 uA that the plan gives the sequencer |
 
 ## Running it
 
-The main job is the typical read of the whole array, which prints each of the 16 words against the pattern. It is one
-ngspice run at tt, 1.80 V and 27 C of about 6 minutes on one core, and it prints nothing until the words at its end:
+The main job is the typical autoload of the whole array through the sequencer's transistors, which prints each of the
+16 words against the pattern. It is one ngspice run at tt, 1.80 V and 27 C of about 7 minutes on one core, and it
+prints nothing until the words at its end:
 
 ```
 make read
 ```
 
-The project's own tests (the trip finder, the phase-margin and read checkers, the crossings page writer and the array
-generator's check):
+The project's own tests (the trip finder, the phase-margin and read checkers, the model bench's measurements, the
+sequencer and flow benches' parsing, the crossings page writer, the datasheet's figures and the array generator's
+check):
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does, and `.ci/run` is the CI script.
+`make all` builds everything that the sign-off reads: the array netlists from their patterns, the drawn sense channel
+with Magic, and the sequencer through the stock flow (about 80 s on two cores, `FLOW_HOME` pointing at
+OpenROAD-flow-scripts) and as SPICE. `make signoff` runs the whole sign-off, as CI does, and `.ci/run` is the CI
+script.
+
+Records outside sign-off, each run once and kept in `doc/` or `model/`:
+
+| Command | What it runs | Time |
+|---|---|---|
+| `make model-records` | the model bench at the five corners, then the model's trip resistance at 90 points of supply, temperature and process, and its plot | about 45 CPU min |
+| `make autoload-5mhz` | the array bench's autoload through the sequencer's transistors at a 5 MHz clock, at tt | about 30 CPU min |
+| `make sequencer-spice` | the sequencer's transistor netlist alone: its outputs at tt, and its supply current in power-down at ff, 1.98 V, 125 C with the clock running and stopped | about 5 min |
+| `make noise` | .noise of one sense channel at its trip current, at tt and at ss at both temperature ends | about 1 min |
+| `make datasheet-plots RUN=... COMMIT=...` | the Datasheet's curves from a sign-off run folder | seconds |
 
 The shortest bench of each block also runs at the crossings of the specification's ranges that the sign-off corners
 leave out (slow and cold at both supply ends, fast and hot at low supply, passives against transistors). This run is
@@ -175,8 +251,8 @@ rewrites the Crossings document in `doc/` from its results:
 make crossings
 ```
 
-The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl and the SKY130 kit under
-`$PDK_ROOT`. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until every part
+The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl, Icarus Verilog, Yosys, OpenROAD
+and its flow scripts, and the SKY130 kit under `$PDK_ROOT`. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until every part
 of the specification is built, its last line is `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
 
 ## Simulation time

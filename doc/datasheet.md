@@ -118,13 +118,22 @@ rising edge. Reads can follow each other every cycle.
 | n+2 | takes dout and dvalid of w | registers w+1 and starts its read, holding dout and dvalid of w past the edge |
 
 A read that has not decided when the core's timeout ramp runs out ends with dvalid low. The sequencer retries such a
-word a fixed number of times and then asserts read_error for it, and autoload goes on with the next word.
+word three times, and after the fourth attempt asserts read_error for one cycle in place of data_valid, and autoload
+goes on with the next word. In autoload a retry costs two cycles, because the next word is already in flight.
 
-After rst_n is released the sequencer raises en, waits four wake cycles, and reads words 0 to 15 back to back. It
-presents each word on data with data_valid, raises autoload_done once word 15 is taken, and lowers en. A read_en in
-this idle state captures addr at once, wakes the core, and after the wake reads that word. A one-cycle request whose
-address then changes still returns the requested word. The sequencer and its bench are not built yet, and this
-sequence has no run behind it.
+After rst_n is released the first rising edge raises en, and after four wake cycles the sequencer requests words 0
+to 15 back to back. It presents each word on data with data_valid for one cycle, raises autoload_done with the
+data_valid of word 15, and lowers en. autoload_done rises at the 22nd edge after reset is released, 1.05 us after the first at 20 MHz and
+4.2 us at 5 MHz. A read_en in this idle state captures addr at once, wakes the core, and after the wake reads that
+word, so a one-cycle request whose address then changes still returns the requested word. A read_en while the
+sequencer is busy waits, one deep, with its address, and is served as soon as the current word is taken.
+
+| Event, from the edge that raises en | Edge |
+|---|---|
+| first request (rd and a = 0) | 4 |
+| core starts word 0 | 5 |
+| word w taken, data_valid high for the next cycle | 6 + w |
+| autoload_done high, en low | 21 |
 
 ## Curves
 
