@@ -186,12 +186,12 @@ nodes' noise above the band, and the integral to 10 GHz is given as the bound.
 | Figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | ss, 1.60 V, 125 C |
 |---|---|---|---|
 | DC trip resistance, select device included | 2047 ohm | 2254 ohm | 2473 ohm |
-| Sense-node bandwidth | 32.4 MHz | 45.9 MHz | 25.3 MHz |
-| Noise of v(snf, snr), 1 Hz to the bandwidth | 1.30 mV rms | 1.48 mV rms | 1.47 mV rms |
-| Noise of v(snf, snr), 1 Hz to 10 GHz | 2.37 mV rms | 2.28 mV rms | 2.37 mV rms |
-| The same as trip resistance, in the band and to 10 GHz | 3.5 ohm, 6.3 ohm | 4.4 ohm, 6.9 ohm | 4.1 ohm, 6.7 ohm |
-| Sense-node difference with a 500 ohm fuse | +749 mV | +482 mV | +433 mV |
-| Sense-node difference with a 5 kohm fuse | -457 mV | -417 mV | -451 mV |
+| Sense-node bandwidth | 32.4 MHz | 46.1 MHz | 25.8 MHz |
+| Noise of v(snf, snr), 1 Hz to the bandwidth | 1.30 mV rms | 1.48 mV rms | 1.46 mV rms |
+| Noise of v(snf, snr), 1 Hz to 10 GHz | 2.37 mV rms | 2.27 mV rms | 2.52 mV rms |
+| The same as trip resistance, in the band and to 10 GHz | 3.5 ohm, 6.3 ohm | 4.3 ohm, 6.6 ohm | 4.6 ohm, 7.8 ohm |
+| Sense-node difference with a 500 ohm fuse | +742 mV | +443 mV | +544 mV |
+| Sense-node difference with a 5 kohm fuse | -460 mV | -433 mV | -408 mV |
 
 The DC trip point is not the trip bench's, whose means of 2198 ohm at -40 C and 2663 ohm at 125 C come from reads
 strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is
