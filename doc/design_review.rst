@@ -141,8 +141,10 @@ time) were reviewed once more by reading the specification, the plan and the cir
        channel, the sequencer's transistors, the model and the flow.
      - medium
      - Every transient states its largest time step, idle simulated time is cut and every deck runs with KLU.
-       The README keeps a time ledger of each bench's run time; the CI run on commit 8177980 took 21 min 15 s
-       with the extracted channel in every channel bench, before the sequencer, the model and the flow.
+       The README keeps a time ledger of each bench's run time. The CI run on commit 8177980 took 21 min 15 s
+       with the extracted channel in every channel bench, before the sequencer, the model and the flow; the CI
+       run on commit 884b7d2, with all of them, took 39 min 50 s, over the aim, because the sequencer's
+       transistors more than double each array and supply run. Not fixed yet.
      - CI log (wall time of each configuration and CPU time of each bench), README section Simulation time
    * - P1
      - A sequencer that samples dout and dvalid one edge early takes the previous word.

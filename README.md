@@ -46,37 +46,46 @@ corner and gives the records that are too long to simulate. The reference manual
 
 ## Results
 
-The figures come from two whole sign-off runs. The schematic column is `signoff run signoff/pistil_fuse.toml -j 5` on
-commit 889a93a, with sense_channel as its schematic. The drawn column is the CI run on commit 8177980, in which every
-bench that holds the channel simulates its layout, extracted for capacitance; the loop bench breaks the loops at cell
-ports and so runs on the schematic leaves in both. A corner named with a temperature is that corner's process and
-supply at the temperature that the row asks for. Between the two runs the boost loops gained their track release and
-the latch its LVT pfets (see Changes from the plan), so the schematic column is of the circuit before them.
+Every figure below is from the CI run on commit 884b7d2 on a clean clone, `signoff run signoff/pistil_fuse.toml` and
+`signoff run signoff/sense_channel.toml`, both of which end with SIGNOFF PASS. Every bench that holds the sense
+channel simulates its layout, extracted for capacitance; the loop bench breaks the loops at cell ports and so runs on
+the schematic leaves. The array and supply benches hold the sequencer's routed netlist as transistors. A corner named
+with a temperature is that corner's process and supply at the temperature that the row asks for.
 
-| Row | Limit | Schematic | Drawn channel | Status |
-|---|---|---|---|---|
-| pattern_typical, bits misread | 0 | 0 at tt | 0 at tt | met |
-| pattern_low_supply, bits misread | 0 | 0 at all ten points | 0 at all ten points | met |
-| fuse_voltage | 0.25 V | 0.161 V at ss, 125 C | 0.156 V at ss, 125 C | met |
-| powerdown_current | 5 uA | 1.71 uA at ff | 0.94 uA at ff | met for the macro; the sequencer is not built yet |
-| read_current | 5 mA | 1.57 mA at tt | 1.59 mA at tt | met |
-| copy_error | 1% | 0.371% at ff | 0.353% at ff | met |
-| read_margin | 1 | 1 in all 80 samples | 1 in all 80 samples | met |
-| trip_spread, sigma/mean | 0.0833 | 0.0688 at 125 C, 0.0432 at -40 C | 0.0716 at 125 C, 0.0655 at -40 C | met |
-| access_time | 40 ns | 26.8 ns at ss, -40 C | 27.9 ns at sf, -40 C | met |
-| fvf_stability, phase margin | 45 deg | 71.1 deg at ss | schematic leaves | met |
-| boost_stability, phase margin | 45 deg | 65.7 deg at fs | schematic leaves | met |
-| slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | 0 at tt and ss | met |
-| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 35.5 ns at ff, in the drawn run beside the drawn channel | 44.1 ns at ff | met |
-| sense_step_overshoot (own row) | 10% | 0.83% at ss, in the same way | 0.32% at ss | met |
-| channel_read_margin, drawn channel alone | 1 | | 1 at all ten points (`signoff run signoff/sense_channel.toml`, PASS) | met |
-| model_agreement, sequencer rows, flow rows | | | | pending, not built yet |
+| Row | Limit | Figure, worst over corners | Status |
+|---|---|---|---|
+| pattern_typical, bits misread in the autoload through the sequencer | 0 | 0 at tt | met |
+| pattern_low_supply, the same at 1.60 V | 0 | 0 at all ten points | met |
+| fuse_voltage | 0.25 V | 0.138 V at ss, 125 C | met |
+| powerdown_current, sequencer included | 5 uA | 2.27 uA at ff (macro 1.82 uA, sequencer 0.45 uA) | met |
+| read_current | 5 mA | 1.67 mA at tt (sequencer 16 uA of it) | met |
+| copy_error | 1% | 0.353% at ff | met |
+| read_margin | 1 | 1 in all 80 samples | met |
+| trip_spread, sigma/mean | 0.0833 | 0.0713 at 125 C, 0.0654 at -40 C | met |
+| trip_spread_stretch | 0.05 | 0.0713 at 125 C | missed, stretch |
+| access_time | 40 ns | 27.1 ns at ss, -40 C | met |
+| access_time_stretch | 20 ns | 27.1 ns, missed at nine of ten points | missed, stretch |
+| fvf_stability, phase margin | 45 deg | 71.8 deg at ss | met |
+| boost_stability, phase margin | 45 deg | 66.5 deg at tt | met |
+| model_agreement | 10% | 3.58% at ff (model 1922 ohm, transistors 1994 ohm) | met |
+| sequencer_bench, failures | 0 | 0 (RTL and routed netlist, 710 checks) | met |
+| sequencer_reset, unknown outputs | 0 | 0 | met |
+| flow_violations | 0 | 0 | met |
+| slack_slow, 5% derate | 0 ns | 0.269 ns (hold) | met |
+| slack_fast, 5% derate | 0 ns | 0.342 ns (hold) | met |
+| slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | met |
+| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 45.9 ns at ff | met |
+| sense_step_overshoot (own row) | 10% | 0.14% at ss | met |
+| channel_read_margin, drawn channel alone | 1 | 1 at all ten points | met |
 
-The power-down current is read 318 to 418 ns after en falls, while it is still rising at ff, 125 C (1.20, 1.49, 1.60
-and 1.71 uA in successive 100 ns windows on the schematic), so the figure is below the settled leakage. The stretch
-rows are missed: the access time of 20 ns at nine of the ten points on the drawn channel (six on the schematic), and
-the trip spread of 0.05 at both temperatures on the drawn channel and at 125 C on the schematic. The drawn channel is
-80 um by 198 um (15,822 um2) and passes DRC and LVS.
+The six planted faults are caught: halved_threshold and swapped_polarity by the trip finder's tests,
+small_compensation (boost amplifier) by boost_stability, short_trip_resistor (the trip resistor drawn 13.6 um long in
+the schematic where the layout has 16.3 um, which moves the model's trip_resistor_ohm from 2000 ohm to 1692 ohm at
+tt) by model_agreement, early_sample (the sequencer taking each word one edge early) by sequencer_bench, and
+crossed_copy_drain (layout) by the drawn channel's configuration. The stretch rows are missed and stay in
+`signoff/pending` with their figures. The sequencer's autoload at 5 MHz, as transistors with the macro, read all 16
+words right (`make autoload-5mhz` on commit 70e6d5c, 16 min on one core). The drawn channel is 80 um by 198 um
+(15,822 um2) and passes DRC and LVS.
 
 ## Ports of fuse_core
 
@@ -252,8 +261,8 @@ make crossings
 ```
 
 The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl, Icarus Verilog, Yosys, OpenROAD
-and its flow scripts, and the SKY130 kit under `$PDK_ROOT`. It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until every part
-of the specification is built, its last line is `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
+and its flow scripts, and the SKY130 kit under `$PDK_ROOT`. It is the project's sign-off: only a run whose last line
+is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is still open: the two stretch rows that are missed.
 
 ## Simulation time
 
@@ -271,23 +280,32 @@ channel ran a 1100 ns array run at tt in 3 min 51 s against 5 min 46 s, and the 
 the time, with the same reads and figures.
 
 The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
-That is the wall time of each ngspice run, so it counts any wait for a core. Before is `signoff sim` of each bench at
-the sign-off's points on commit 8c804ff (schematic, four runs at a time). Schematic is `signoff run
-signoff/pistil_fuse.toml -j 5` on commit 37e7a42 (trip, access, supply, slowclock) and 889a93a (array and column at
-0.1 ns, with other work on the machine from its eighth minute). Drawn is the CI run on commit 8177980 on a clean
-clone, with the extracted channel in every channel bench, KLU in every deck and nothing else on the machine.
+That is the wall time of each ngspice run, so it counts any wait for a core. Drawn is the CI run on commit 8177980,
+with the extracted channel in every channel bench and before the sequencer and the model. Sequencer is the CI run on
+commit 884b7d2, with the sequencer's transistors in the array and supply benches and the model, sequencer and flow
+benches added. Both ran on a clean clone with nothing else on the machine.
 
-| Bench | Runs | Simulated time of a run | Largest step | Before | Schematic | Drawn |
-|---|---|---|---|---|---|---|
-| array | 11 | 1010 ns | 0.3 ns | 102 min | 46 min (1100 ns at 0.3 ns, 37e7a42) | 37 min |
-| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 71 min | 79 min | 64 min |
-| column | 10 | 1100 ns | 0.1 ns | 25 min | 31 min | 22 min |
-| supply | 5 | 850 ns | 0.3 ns | 26 min | 10 min | 10 min |
-| access | 10 | 320 ns | 0.1 ns | 34 min | 10 min (at 0.3 ns) | 20 min |
-| slowclock | 2 | 620 ns | 0.5 ns | 9.9 min | 1.6 min | 2.1 min |
-| step | 5 | 450 ns | 0.1 ns | | | 49 s |
-| loop, mirror | 10 | ac and dc | | | 23 s | 27 s |
-| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | | | 3.5 min |
+| Bench | Runs | Simulated time of a run | Largest step | Drawn | Sequencer |
+|---|---|---|---|---|---|
+| array | 11 | 1110 ns (1010 ns before the sequencer) | 0.3 ns | 37 min | 89 min |
+| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 64 min | 68 min |
+| supply | 5 | 1400 ns (850 ns before the sequencer) | 0.3 ns | 10 min | 48 min |
+| column | 10 | 1100 ns | 0.1 ns | 22 min | 23 min |
+| access | 10 | 320 ns | 0.1 ns | 20 min | 20 min |
+| model | 5 | block simulations, one trip search and four column reads | | | 5.8 min |
+| slowclock | 2 | 620 ns | 0.5 ns | 2.1 min | 2.1 min |
+| step | 5 | 450 ns | 0.1 ns | 49 s | 39 s |
+| loop, mirror | 10 | ac and dc | | 27 s | 28 s |
+| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | | 2 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.5 min | 3.8 min |
 
-The CI run took 21 min 15 s of wall time, 20 min 28 s of it for the macro's configuration and 42 s for the drawn
-channel's, inside the 30-minute aim. Its runs add up to 160 min. CI prints both times for its own run.
+The CI run on 884b7d2 took 39 min 50 s of wall time: 37 min 28 s for the macro's configuration (32 min 48 s for its
+rows and 4 min 38 s for its planted faults, of which the model fault's five corners take most), 45 s for the drawn
+channel's, and about 1.5 min to build the layout and run the flow. Its runs add up to 258 min. That is over the
+30-minute aim. The sequencer's 1636 transistors switch at every clock edge, which more than doubles the time of each
+array and supply run. In `signoff sim` runs of the array bench at tt, 1.80 V, 27 C on the circuit of commit 2cbb279,
+two at a time, the run took 201 s without the sequencer and 435 s with its transistors, and 450 s with its routed
+netlist in Icarus through d_cosim in place of the transistors, so the array bench keeps the transistors. The largest
+step is not the limit: at 0.4 ns in the array bench and 0.5 ns in the supply bench the same runs were only 5% to 7%
+shorter. The planted model fault's five model runs take 4.6 min after the rows, one after another. CI prints both
+configurations' times and the ledger for its own run.

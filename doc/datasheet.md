@@ -66,8 +66,8 @@ the project overview, under Ports of fuse_core and Changes from the plan.
 
 The figures are the worst over the sign-off corners below, each at both temperature ends where the row asks for it,
 and over 40 fixed-seed mismatch samples at each temperature where the row has samples. Extracted means the sense
-channel as drawn, extracted for capacitance, with every other block as its schematic. Every row that CI runs gives
-the figure of the CI run on commit 8177980.
+channel as drawn, extracted for capacitance, with every other block as its schematic and the sequencer as the
+transistors of its routed netlist. Every row that CI runs gives the figure of the CI run on commit 884b7d2.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -79,28 +79,34 @@ the figure of the CI run on commit 8177980.
 
 | Parameter | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Bits misread in the 128-bit pattern | 0 | 0 | tt | extracted | CI, 8177980 |
-| Bits misread in the 128-bit pattern at 1.60 V | 0 | 0 | every corner, -40 C and 125 C | extracted | CI, 8177980 |
-| Highest voltage across any fuse | 0.25 V | 0.156 V | ss, 125 C | extracted | CI, 8177980 |
-| Read current, all eight bits intact, 20 MHz | 5 mA | 1.59 mA | tt | extracted | CI, 8177980 |
-| Power-down current at 125 C | 5 uA | 0.94 uA, macro without the sequencer | ff | extracted | CI, 8177980 |
-| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | extracted | CI, 8177980 |
-| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | extracted | CI, 8177980 |
-| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0716, stretch missed | ss, 1.60 V, 125 C | extracted | CI, 8177980 |
-| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.9 ns, stretch missed | sf, -40 C | extracted | CI, 8177980 |
-| Clamp loop phase margin | 45 deg | 71.1 deg | ss | schematic | CI, 8177980 |
-| Boost loop phase margin | 45 deg | 65.7 deg | fs | schematic | CI, 8177980 |
-| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | extracted | CI, 8177980 |
-| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 44.1 ns | ff | extracted | CI, 8177980 |
-| Sense-node overshoot after the same step | 10% | 0.32% | ss | extracted | CI, 8177980 |
-| Trip resistance, model against transistors | 10% | not built yet | | model | |
-| Sequencer bench failures, unknown outputs after reset, flow violations and slack | 0 | not built yet | | | |
-| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.37 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, ba38a99 |
+| Bits misread in the 128-bit pattern, autoload through the sequencer | 0 | 0 | tt | extracted | CI, 884b7d2 |
+| Bits misread in the 128-bit pattern at 1.60 V, the same | 0 | 0 | every corner, -40 C and 125 C | extracted | CI, 884b7d2 |
+| Highest voltage across any fuse | 0.25 V | 0.138 V | ss, 125 C | extracted | CI, 884b7d2 |
+| Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.67 mA | tt | extracted | CI, 884b7d2 |
+| Power-down current, sequencer included | 5 uA | 2.27 uA (macro 1.82 uA, sequencer 0.45 uA) | ff | extracted | CI, 884b7d2 |
+| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | extracted | CI, 884b7d2 |
+| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | extracted | CI, 884b7d2 |
+| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0713, stretch missed | ss, 1.60 V, 125 C | extracted | CI, 884b7d2 |
+| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.1 ns, stretch missed | ss, -40 C | extracted | CI, 884b7d2 |
+| Clamp loop phase margin | 45 deg | 71.8 deg | ss | schematic | CI, 884b7d2 |
+| Boost loop phase margin | 45 deg | 66.5 deg | tt | schematic | CI, 884b7d2 |
+| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | extracted | CI, 884b7d2 |
+| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 45.9 ns | ff | extracted | CI, 884b7d2 |
+| Sense-node overshoot after the same step | 10% | 0.14% | ss | extracted | CI, 884b7d2 |
+| Trip resistance, model against transistors | 10% | 3.58% (model 1922 ohm, transistors 1994 ohm) | ff | model and extracted | CI, 884b7d2 |
+| Sequencer bench failures, on the RTL and on the routed netlist | 0 | 0 | | model of the core | CI, 884b7d2 |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL and routed netlist | CI, 884b7d2 |
+| Sequencer routing and antenna violations | 0 | 0 | | stock flow | CI, 884b7d2 |
+| Sequencer slack, worst of setup and hold, 5% derate | 0 ns | 0.269 ns (slow), 0.342 ns (fast) | hold | routed netlist | CI, 884b7d2 |
+| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.52 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, 1c72875 |
 
 The loop bench breaks both loops at cell ports, so its margins are taken on the schematic leaves. The step rows
-close the same loops on the drawn channel. The power-down current is read 318 ns to 418 ns after en falls, while
-it is still rising at ff, 125 C, and lies below the settled leakage. The sequencer's own leakage is not in it yet.
-The noise row is an estimate from .noise and is described under Noise below.
+close the same loops on the drawn channel. The power-down current is the sum of two settled figures, each on its own
+supply in the same run: the macro's from its operating point with en low, which is the state that its leakage
+reaches about 1.5 us after en falls, and the sequencer's after its autoload, with its clock gate closed and the clock
+still running at 20 MHz. The sequencer's slack is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, one corner loaded at a time. The noise row is an estimate from .noise and is described under Noise
+below.
 
 ## Read timing
 
@@ -121,11 +127,11 @@ A read that has not decided when the core's timeout ramp runs out ends with dval
 word three times, and after the fourth attempt asserts read_error for one cycle in place of data_valid, and autoload
 goes on with the next word. In autoload a retry costs two cycles, because the next word is already in flight.
 
-After rst_n is released the first rising edge raises en, and after four wake cycles the sequencer requests words 0
-to 15 back to back. It presents each word on data with data_valid for one cycle, raises autoload_done with the
-data_valid of word 15, and lowers en. autoload_done rises at the 22nd edge after reset is released, 1.05 us after the first at 20 MHz and
-4.2 us at 5 MHz. A read_en in this idle state captures addr at once, wakes the core, and after the wake reads that
-word, so a one-cycle request whose address then changes still returns the requested word. A read_en while the
+After rst_n is released the first rising edge raises en, and after four wake cycles the sequencer requests words 0 to
+15 back to back. It presents each word on data with data_valid for one cycle, raises autoload_done with the data_valid
+of word 15, and lowers en. autoload_done rises at the 22nd edge after reset is released, 1.05 us after the first at 20
+MHz and 4.2 us at 5 MHz. A read_en in this idle state captures addr at once, wakes the core, and after the wake reads
+that word, so a one-cycle request whose address then changes still returns the requested word. A read_en while the
 sequencer is busy waits, one deep, with its address, and is served as soon as the current word is taken.
 
 | Event, from the edge that raises en | Edge |
@@ -148,9 +154,7 @@ Access time at each corner and temperature end:
 
 ![Access time](datasheet/access_time.png)
 
-Copy error of both legs over the sense-node swing at 1.60 V and the trip current. The mirror bench of the CI run on
-8177980 did not write these curves yet. They come from the mirror bench run at each corner by `signoff sim` on commit
-94a3454, on the drawn channel, and their peaks are the CI run's copy-error figures to the last digit:
+Copy error of both legs over the sense-node swing at 1.60 V and the trip current, on the drawn channel:
 
 ![Mirror copy error](datasheet/copy_error.png)
 
@@ -161,8 +165,11 @@ cells and both ends of the sense-node swing:
 
 ![Boost loop gain](datasheet/loop_boost.png)
 
-Trip resistance against supply and temperature comes from the real-number model. The model is not built yet and
-this figure is still missing:
+Trip resistance against supply and temperature at each process corner, from the real-number model with its
+parameters from block simulations at every point (`make model-records` on commit 1c72875, the bias_gen of the CI
+run), with the model bench's transistor trip search at each sign-off corner as circles. At those five points the
+model is within 3.6% of the transistors. It has no mismatch, so these curves are the nominal trip resistance, about
+which the trip bench's samples spread:
 
 ![Trip resistance from the model](model_trip.png)
 
@@ -176,12 +183,12 @@ with the select device, set to the DC trip point where both sense nodes sit at o
 v(snf, snr). The 64 kohm loads, the trip resistor and the fuse resistor each make thermal noise in the run. The 10 uA
 reference and the supply are ideal sources and make none.
 
-The band runs from 1 Hz to the bandwidth of the sense-node difference for a change of cell current, where it is
-3 dB down. A single pole there settles to 1% in 23 ns at tt and 16 ns at ss, -40 C, which matches the schematic's
-step settling in the CI run (22.3 ns and 16.2 ns). This is the band in which the sense nodes follow the cell. The
-read has no auto-zero, and slow noise acts as an offset of the read, which is why the band starts at 1 Hz. Each decade
-below 1 Hz would add about 0.13 mV in quadrature at tt. The latch resolves in about 2 ns and also sees the sense
-nodes' noise above the band, and the integral to 10 GHz is given as the bound.
+The band runs from 1 Hz to the bandwidth of the sense-node difference for a change of cell current, where it is 3 dB
+down. A single pole there settles to 1% in 23 ns at tt and 16 ns at ss, -40 C, close to the schematic channel's step
+settling in the CI run (23.6 ns and 19.9 ns). This is the band in which the sense nodes follow the cell. The read has
+no auto-zero, and slow noise acts as an offset of the read, which is why the band starts at 1 Hz. Each decade below 1
+Hz would add about 0.13 mV in quadrature at tt. The latch resolves in about 2 ns and also sees the sense nodes' noise
+above the band, and the integral to 10 GHz is given as the bound.
 
 | Figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | ss, 1.60 V, 125 C |
 |---|---|---|---|
@@ -193,11 +200,10 @@ nodes' noise above the band, and the integral to 10 GHz is given as the bound.
 | Sense-node difference with a 500 ohm fuse | +742 mV | +443 mV | +544 mV |
 | Sense-node difference with a 5 kohm fuse | -460 mV | -433 mV | -408 mV |
 
-The DC trip point is not the trip bench's, whose means of 2198 ohm at -40 C and 2663 ohm at 125 C come from reads
-strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is
-about 180 times the wide-band noise. Referred to the trip
-resistance, the noise is under 7 ohm rms against a mismatch sigma of 144 ohm at -40 C and 191 ohm at 125 C, and it
-adds less than 0.2% to the trip spread. The loads, the trip resistor and the fuse contribute 0.26 mV, 0.22 mV and
-0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The figures are from `make noise` on commit
-ba38a99, on the schematic channel. The ss runs take the kit's ss section with the high resistor and capacitor
-parameters, as the sign-off corner does.
+The DC trip point is not the trip bench's, whose means of 2174 ohm at -40 C and 2698 ohm at 125 C come from reads
+strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is about
+160 times the wide-band noise. Referred to the trip resistance, the noise is under 8 ohm rms against a mismatch sigma
+of 142 ohm at -40 C and 192 ohm at 125 C, and it adds less than 0.2% to the trip spread. The loads, the trip resistor
+and the fuse contribute 0.26 mV, 0.22 mV and 0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The
+figures are from `make noise` on commit 1c72875, on the schematic channel. The ss runs take the kit's ss section with
+the high resistor and capacitor parameters, as the sign-off corner does.

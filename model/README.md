@@ -80,27 +80,26 @@ fractions and a fourth with sae held low, and a bisection of the model in Icarus
 resistance, select device included, and trip_error_pct. The block deck uses the leaf schematics, while the trip
 search and the reads run the drawn channel.
 
-Results of `signoff sim signoff/pistil_fuse.toml model -j 3` on commit 92386cc (run by `make model-records`), with
-the time of each run from its log (single-threaded, three runs at a time on a shared machine):
+Results of the CI run on commit 884b7d2, with the time of each run from its log (single-threaded, beside the other
+benches of the sign-off):
 
 | Corner | Transistors (ohm) | Model (ohm) | trip_error_pct | Run time |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 2175.5 | 2146.5 | 1.33 | 57 s |
-| ss, 1.60 V, -40 C | 2188.3 | 2193.7 | 0.25 | 57 s |
-| ff, 1.98 V, 125 C | 2004.4 | 1937.4 | 3.34 | 55 s |
-| sf, 1.60 V, 125 C | 2423.1 | 2401.0 | 0.91 | 55 s |
-| fs, 1.60 V, -40 C | 2008.2 | 2035.7 | 1.37 | 54 s |
+| tt, 1.80 V, 27 C | 2175.6 | 2142.3 | 1.53 | 65 s |
+| ss, 1.60 V, -40 C | 2176.7 | 2195.1 | 0.85 | 75 s |
+| ff, 1.98 V, 125 C | 1993.8 | 1922.4 | 3.58 | 69 s |
+| sf, 1.60 V, 125 C | 2410.4 | 2394.8 | 0.65 | 69 s |
+| fs, 1.60 V, -40 C | 1976.8 | 2032.1 | 2.80 | 67 s |
 
 With the nodes taken at sae instead of at the decision, and against the dc levels of the block simulation, the same
 bench missed by 10.8% at sf and reached 3.8% at ff (`signoff sim` of each corner on a working tree after commit
-a1350cf).
+2643b91).
 
 Because the settled fractions are taken from the column itself, an error in a static parameter is not absorbed by
 them. The planted fault `short_trip_resistor` gives the schematic of ref_branch a 13.6 um trip resistor in place of
 16.3 um. The block simulation then gives trip_resistor_ohm of 1692.3 ohm in place of 1999.8 ohm at tt, while the
-transistors run the drawn channel, whose resistor the layout script draws at 16.3 um. On commit 92386cc
-(`signoff sim signoff/pistil_fuse.toml model -j 3` on a patched copy) trip_error_pct was 16.1% at tt, 15.3% at ss,
-17.6% at ff, 15.7% at sf and 13.7% at fs.
+transistors run the drawn channel, whose resistor the layout script draws at 16.3 um. In the CI run on commit
+884b7d2 the faulted trip_error_pct was 16.2% at tt, 15.4% at ss, 17.8% at ff, 15.4% at sf and 12.5% at fs.
 
 ## Records
 
