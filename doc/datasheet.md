@@ -173,6 +173,12 @@ which the trip bench's samples spread:
 
 ![Trip resistance from the model](model_trip.png)
 
+The drawn sense channel, one column of the eight, 80 um by 198 um, with the legs above the compare part (`make plot`
+on commit 8177980; the layout script has not changed since except for the placement of its join table, b9fe2e8, which
+leaves the extraction the same). It passes DRC and LVS in the CI run on 884b7d2:
+
+![Sense channel layout](sense_channel_layout.png)
+
 ## Noise
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient. The read's noise is therefore
