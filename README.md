@@ -79,7 +79,7 @@ with a temperature is that corner's process and supply at the temperature that t
 | channel_read_margin, drawn channel alone | 1 | 1 at all ten points | met |
 
 The six planted faults are caught: halved_threshold and swapped_polarity by the trip finder's tests,
-small_compensation (boost amplifier) by boost_stability, short_trip_resistor (the trip resistor drawn 13.6 um long in
+small_compensation (boost amplifier) by boost_stability, short_trip_resistor (the trip resistor written 13.6 um long in
 the schematic where the layout has 16.3 um, which moves the model's trip_resistor_ohm from 2000 ohm to 1692 ohm at
 tt) by model_agreement, early_sample (the sequencer taking each word one edge early) by sequencer_bench, and
 crossed_copy_drain (layout) by the drawn channel's configuration. The stretch rows are missed and stay in
@@ -302,10 +302,14 @@ benches added. Both ran on a clean clone with nothing else on the machine.
 The CI run on 884b7d2 took 39 min 50 s of wall time: 37 min 28 s for the macro's configuration (32 min 48 s for its
 rows and 4 min 38 s for its planted faults, of which the model fault's five corners take most), 45 s for the drawn
 channel's, and about 1.5 min to build the layout and run the flow. Its runs add up to 258 min. That is over the
-30-minute aim. The sequencer's 1636 transistors switch at every clock edge, which more than doubles the time of each
-array and supply run. In `signoff sim` runs of the array bench at tt, 1.80 V, 27 C on the circuit of commit 2cbb279,
-two at a time, the run took 201 s without the sequencer and 435 s with its transistors, and 450 s with its routed
-netlist in Icarus through d_cosim in place of the transistors, so the array bench keeps the transistors. The largest
-step is not the limit: at 0.4 ns in the array bench and 0.5 ns in the supply bench the same runs were only 5% to 7%
-shorter. The planted model fault's five model runs take 4.6 min after the rows, one after another. CI prints both
+30-minute aim. The sequencer's 1636 transistors more than double the time of each array and supply run. In `signoff
+sim` runs of the array bench at tt, 1.80 V, 27 C on the circuit of commit 2cbb279, two at a time, the run took 201 s
+without the sequencer and 435 s with its transistors, and 450 s with its routed netlist in Icarus through d_cosim in
+place of the transistors, so the array bench keeps the transistors. On the circuit of commit 884b7d2, in the same way,
+the source-driven core took 203 s alone and 358 s with the sequencer's transistors beside it, held in reset with their
+clock stopped, so the cost is in evaluating its devices at every step rather than in their switching. ngspice's device
+bypass (`.option bypass=1`) cut the run with the sequencer driving the core to 352 s and the one with it held to 284
+s. It is not used, since it changes the numerics of every bench and has not been checked against their figures. The
+largest step is not the limit: at 0.4 ns in the array bench and 0.5 ns in the supply bench the same runs were only 5%
+to 7% shorter. The planted model fault's five model runs take 4.6 min after the rows, two at a time. CI prints both
 configurations' times and the ledger for its own run.
