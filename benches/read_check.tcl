@@ -173,15 +173,19 @@ if {$reads == 0} {
 puts "reads = $reads"
 
 # with the sequencer in the bench, the words that it presents on data with data_valid, in autoload order 0 to 15;
-# a bit is counted once when the core or the sequencer has it wrong, a missing word counts 8, an extra word 8 and an
-# autoload that does not end with autoload_done high and read_error low 1
+# a bit is counted once when the core or the sequencer has it wrong, a missing word counts 8, an extra word 8, and an
+# autoload that does not end with autoload_done high, or that raises read_error at any edge or at its end, 1
 if {[dict exists $table v(data_valid)]} {
     set presented 0
     set extra 0
+    set error 0
     foreach edge $edges {
         set sample [expr {$edge - $setup}]
-        if {$sample < [lindex $times 0] ||
-            [value_at $times [column $table v(data_valid)] $sample] < $threshold} continue
+        if {$sample < [lindex $times 0]} continue
+        if {[value_at $times [column $table v(read_error)] $sample] >= $threshold} {
+            set error 1
+        }
+        if {[value_at $times [column $table v(data_valid)] $sample] < $threshold} continue
         if {$presented > 15} {
             incr extra 8
             puts [format "extra word at %.2f ns" [expr {$edge * 1e9}]]
@@ -208,7 +212,9 @@ if {[dict exists $table v(data_valid)]} {
     }
     set end [lindex $times end]
     set done [expr {[value_at $times [column $table v(autoload_done)] $end] >= $threshold}]
-    set error [expr {[value_at $times [column $table v(read_error)] $end] >= $threshold}]
+    if {[value_at $times [column $table v(read_error)] $end] >= $threshold} {
+        set error 1
+    }
     puts "words = $presented"
     puts "autoload_done = $done"
     puts "read_error = $error"

@@ -25,7 +25,8 @@ proc level {high} {
 # the core reads word k at edge k (k = 0 to 15), its dout and dvalid valid from 30 ns after that edge to 2 ns after
 # the next; the sequencer loads word k into data at edge k + 1 and holds data_valid high for that cycle, then raises
 # autoload_done at edge 17. changes: flip {WORD BIT} on data, late_word 1 (data shows the previous word), stuck WORD
-# (data_valid stays high one more cycle), no_done 1, error 1, drop COLUMN
+# (data_valid stays high one more cycle), no_done 1, error 1 (read_error high from edge 17), error_pulse CYCLE
+# (read_error high for that one cycle), drop COLUMN
 proc waveform {name changes} {
     global words vdd folder
     set names {time v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid)}
@@ -63,6 +64,9 @@ proc waveform {name changes} {
         }
         set done [expr {$cycle >= 17 && ![dict exists $changes no_done]}]
         set error [expr {$cycle >= 17 && [dict exists $changes error]}]
+        if {[dict exists $changes error_pulse] && $cycle == [dict get $changes error_pulse]} {
+            set error 1
+        }
         set row [list $t $clk [level $rd]]
         foreach bit {0 1 2 3} {
             lappend row [level [expr {($address >> $bit) & 1}]]
@@ -140,6 +144,9 @@ expect autoload_check_without_done {$status == 0 && [figure $output errors] == 1
 
 lassign [run_checker [waveform error {error 1}]] status output
 expect autoload_check_read_error {$status == 0 && [figure $output errors] == 1}
+
+lassign [run_checker [waveform error_pulse {error_pulse 8}]] status output
+expect autoload_check_read_error_pulse {$status == 0 && [figure $output read_error] == 1 && [figure $output errors] == 1}
 
 lassign [run_checker [waveform no_done_column {drop v(autoload_done)}]] status output
 expect autoload_check_missing_done_vector_fails {$status != 0}
