@@ -3,7 +3,7 @@ drc off
 snap internal
 
 # x of the metal2 stub of each net that both parts reach, also the order of their join tracks
-set ::joins {rel 1 en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
+set ::joins {en 2 vdd 3 vss 4 nbias 5 rl 6 snf 36 dsf 37 cdf 38 cgf 39 dsr 41 cdr 42 cgr 43 snr 44}
 
 proc rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
@@ -482,7 +482,7 @@ proc draw_compare {x y} {
     channel apmid [expr {$amp_row - 4.6}] {{mirrorf mirrorr} {cgf cgr} {tailf tailr} {dsf dsr} {cdf cdr}}
     set load_row [expr {$y + 2.0}]
     channel crown [expr {$load_row + 71.6}] {snf vss snr vload}
-    channel band [expr {$y + 76.8}] {track rel en vdd nbias vss {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
+    channel band [expr {$y + 76.8}] {track en vdd nbias vss {rl dsr} {snf cdr} {dsf cgr} cdf cgf snr}
     set top [expr {[lane band snr] + 1.0}]
 
     # sense loads ABBA between dummies
@@ -630,7 +630,7 @@ proc draw_compare {x y} {
     lay_tracks
     track [lane base wr] $x [expr {$x + 80}]
     track [lane base sae] $x [expr {$x + 80}]
-    foreach net {vss vdd en rel track nbias} {
+    foreach net {vss vdd en track nbias} {
         track [lane band $net] $x [expr {$x + 80}]
     }
     foreach {net channel} {snf band snr band vload crown dout lower done lower} {
