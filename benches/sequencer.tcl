@@ -29,17 +29,22 @@ proc sequencer::figures {text names} {
     return $found
 }
 
-# failures and reset unknowns of one view, from the two benches' outputs
+# failures and reset unknowns of one view, from the two benches' outputs; the reset test's own checks of the
+# autoload after each release count as failures too
 proc sequencer::judge {bench_text reset_text} {
     set bench [figures $bench_text {checks failures}]
-    set reset [figures $reset_text {samples reset_unknowns}]
+    set reset [figures $reset_text {samples reset_unknowns checks failures}]
     if {[dict get $bench checks] == 0} {
         error "the bench made no checks"
     }
     if {[dict get $reset samples] == 0} {
         error "the reset test took no samples"
     }
-    return [list [dict get $bench failures] [dict get $reset reset_unknowns] [dict get $bench checks]]
+    if {[dict get $reset checks] == 0} {
+        error "the reset test made no checks"
+    }
+    return [list [expr {[dict get $bench failures] + [dict get $reset failures]}] [dict get $reset reset_unknowns] \
+        [expr {[dict get $bench checks] + [dict get $reset checks]}]]
 }
 
 proc sequencer::simulate {work name sources} {
@@ -82,7 +87,7 @@ proc sequencer::main {} {
         lassign [judge $bench $reset] view_failures view_unknowns checks
         puts [format "%s: %d checks, %d failures, %d unknown outputs after reset (%.1f s)" $view $checks \
             $view_failures $view_unknowns [expr {([clock milliseconds] - $start) / 1000.0}]]
-        foreach line [split $bench \n] {
+        foreach line [split "$bench\n$reset" \n] {
             if {[string match "FAIL *" $line]} {
                 puts "  $line"
             }

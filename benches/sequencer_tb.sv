@@ -4,8 +4,10 @@ module sequencer_tb;
 
     localparam int WORDS = 16;
     localparam int RETRIES = 3;
-    // edges from reset release to autoload_done: en at the first, four wake cycles, then a word every cycle
-    localparam int AUTOLOAD_CYCLES = 22;
+    // edges from reset release to autoload_done: two through the reset synchroniser, en at the third, four wake
+    // cycles, then a word every cycle
+    localparam int RESET_EDGES = 2;
+    localparam int AUTOLOAD_CYCLES = RESET_EDGES + 22;
 
     real period = 50.0;
     logic clk = 1'b0;
@@ -239,10 +241,10 @@ module sequencer_tb;
         // read_en during the autoload, served after it
         case_name = "read_during_autoload";
         reset_release(50.0);
-        edges(12);
+        edges(RESET_EDGES + 12);
         user_read(4'd12, 4'd3);
         wait_done(200, cycles);
-        cycles = cycles + 12 + 1;
+        cycles = cycles + RESET_EDGES + 12 + 1;
         check_autoload(cycles);
         wait_answer(WORDS, 0, 40);
         check(valid_count == WORDS + 1 && valid_word[WORDS] === pattern[12],
@@ -252,10 +254,10 @@ module sequencer_tb;
         // read_en during the wake after reset, served after the autoload
         case_name = "read_during_wake";
         reset_release(50.0);
-        edges(2);
+        edges(RESET_EDGES + 2);
         user_read(4'd13, 4'd2);
         wait_done(200, cycles);
-        cycles = cycles + 2 + 1;
+        cycles = cycles + RESET_EDGES + 2 + 1;
         check_autoload(cycles);
         wait_answer(WORDS, 0, 40);
         check(valid_count == WORDS + 1 && valid_word[WORDS] === pattern[13],
@@ -313,10 +315,11 @@ module sequencer_tb;
         // reset in the middle of autoload, then a whole autoload
         case_name = "reset_in_autoload";
         reset_release(50.0);
-        edges(11);
+        edges(RESET_EDGES + 11);
         #(period / 4.0);
         rst_n = 1'b0;
-        #(2.0);
+        // the gate-level view clears its outputs two flop delays after rst_n, through the synchroniser
+        #(3.0);
         check(en === 1'b0 && rd === 1'b0 && a === 4'd0, "core outputs not cleared by reset");
         check(data === 8'd0 && data_valid === 1'b0 && autoload_done === 1'b0 && read_error === 1'b0,
               "chip outputs not cleared by reset");

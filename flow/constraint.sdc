@@ -4,7 +4,8 @@ set clk_period 50.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 
-set chip_inputs [get_ports {rst_n read_en addr[*]}]
+set reset_input [get_ports rst_n]
+set chip_inputs [get_ports {read_en addr[*]}]
 set chip_outputs [get_ports {data[*] data_valid autoload_done read_error}]
 set core_inputs [get_ports {dout[*] dvalid}]
 set core_outputs [get_ports {en rd a[*]}]
@@ -24,7 +25,10 @@ set_input_delay -clock clk -min 1.0 $core_inputs
 set_output_delay -clock clk -max 10.0 $core_outputs
 set_output_delay -clock clk -min 0.0 $core_outputs
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $chip_inputs $core_inputs]
+# rst_n is the power-on reset, asynchronous to clk; the sequencer's own two flops release it
+set_false_path -from $reset_input
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $reset_input $chip_inputs $core_inputs]
 set_load 0.02 [all_outputs]
 
 set_timing_derate -early 0.95

@@ -110,8 +110,25 @@ module autoload_seq (
             pending_addr <= addr;
     end
 
+    // reset synchroniser
+    // rst_n comes from the power-on reset, asynchronous to clk, so it clears every flop at once and is released through
+    // these two flops. They run on the gated clock, which is open while autoload_done is low and so through reset and
+    // its release, because on the free-running clk each would draw about 0.57 uA in power-down at ff, 1.98 V, out of
+    // the 5 uA that the macro (1.82 uA) and the sequencer (0.45 uA) share.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
     always_ff @(posedge gated_clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
             en            <= 1'b0;
             rd            <= 1'b0;
             a             <= 4'd0;

@@ -5,10 +5,12 @@
 
 namespace eval seqspice {
     variable period 50e-9
-    # clk rises at 5 ns and every period after, rst_n is released at 115 ns, so en rises at the edge at 155 ns
-    # and rd four cycles later; the core's word is taken at the second edge after each request
+    # clk rises at 5 ns and every period after, rst_n is released at 115 ns and leaves the reset synchroniser at the
+    # second edge, so en rises at the edge at 255 ns and rd four cycles later; the core's word is taken at the second
+    # edge after each request
     variable release 115e-9
     variable first_edge 5e-9
+    variable reset_edges 2
     variable ports {clk rst_n read_en addr0 addr1 addr2 addr3 data0 data1 data2 data3 data4 data5 data6 data7
         data_valid autoload_done read_error en rd a0 a1 a2 a3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid
         vdd vss}
@@ -22,7 +24,8 @@ proc seqspice::edge {k} {
     variable period
     variable first_edge
     variable release
-    set first [expr {$first_edge + ceil(($release - $first_edge) / $period) * $period}]
+    variable reset_edges
+    set first [expr {$first_edge + (ceil(($release - $first_edge) / $period) + $reset_edges) * $period}]
     return [expr {$first + $k * $period}]
 }
 
@@ -207,7 +210,8 @@ proc seqspice::start_check {work netlist} {
 # the whole autoload at ff, then power-down with the clock running, then with the clock stopped
 proc seqspice::power_down_check {work netlist} {
     set vdd 1.98
-    # word 15 is taken at edge 21, the last dvalid pulse covers it, and the clock runs to edge 30 and stops
+    # word 15 is taken at edge 21, the last dvalid pulse covers it, and the clock runs to edge 30 and stops; both
+    # counts of the deck start at the clock's first edge, five before edge 0
     set running_from [edge 24]
     set running_to [edge 30]
     set stopped_from [expr {[edge 30] + 200e-9}]
@@ -224,7 +228,7 @@ proc seqspice::power_down_check {work netlist} {
         }
     }
     set stop [format %.5gn [expr {$stopped_to * 1e9 + 1}]]
-    set log [run $work power_down_ff [deck "sequencer power-down at ff, 1.98 V, 125 C" ff $vdd 125 $netlist 34 24 $stop $measures]]
+    set log [run $work power_down_ff [deck "sequencer power-down at ff, 1.98 V, 125 C" ff $vdd 125 $netlist 36 26 $stop $measures]]
     set names {idd_running idd_stopped}
     foreach window {running stopped} {
         foreach node {en rd autoload_done data_valid read_error} {

@@ -41,6 +41,7 @@ dict set bits a0 0.0
 dict set bits a3 1.79
 report spice_word_bit3 [expr {[seqspice::word $bits a 4 1.8] == 8}]
 
-# edges of the stimulus: the first after the release at 115 ns is at 155 ns, then every 50 ns
-report spice_edge_first [expr {abs([seqspice::edge 0] - 155e-9) < 1e-15}]
-report spice_edge_fourth [expr {abs([seqspice::edge 4] - 355e-9) < 1e-15}]
+# edges of the stimulus: the first after the release at 115 ns is at 155 ns and the synchroniser lets go at the
+# second, so en rises at 255 ns, then every 50 ns
+report spice_edge_first [expr {abs([seqspice::edge 0] - 255e-9) < 1e-15}]
+report spice_edge_fourth [expr {abs([seqspice::edge 4] - 455e-9) < 1e-15}]
