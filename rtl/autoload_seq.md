@@ -11,7 +11,7 @@ that stops the clock in power-down.
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | clock, 20 MHz at most, also the core's clock |
-| rst_n | in | reset, asserted low at any time and released synchronously to clk |
+| rst_n | in | reset, asserted low at any time, asynchronous to clk |
 | read_en | in | read request, sampled at a rising edge |
 | addr[3:0] | in | word address, captured at the edge that samples read_en |
 | data[7:0] | out | the last word read, held in power-down |
@@ -26,6 +26,7 @@ that stops the clock in power-down.
 
 | Register | Bits | Reset | Function |
 |---|---|---|---|
+| reset_sync | 2 | 0, on rst_n | reset synchroniser, whose second flop resets every register below |
 | en, rd, a | 6 | 0 | the core's inputs, with a as both the autoload's word counter and the user read's address |
 | in_flight | 1 | 0 | a word is due at this edge |
 | count | 2 | 0 | wake cycles, then attempts of the word being read |
@@ -37,6 +38,22 @@ pending_addr has no reset because it is read only while pending is set.
 
 ## Operation
 
+### Reset
+
+rst_n comes from the chip's power-on reset and is asynchronous to clk. Its falling edge clears the two flops of
+reset_sync at once, and reset_sync[1] in turn clears every other register. After rst_n rises, reset_sync
+shifts in ones at the next two rising edges of the gated clock, and every register leaves reset at the second. A
+release close to an edge can leave reset_sync[0] metastable, and it then has a whole cycle to settle before
+reset_sync[1] samples it.
+
+reset_sync runs on the gated clock and not on clk. While reset_sync[1] is low, autoload_done is held low, so the gate
+is open through reset and its release, and it stops in power-down as for every other flop. On clk each of the two
+flops would draw about 0.57 uA in power-down at ff, 1.98 V and 20 MHz (the CLK pin's internal energy of 0.048 pJ a
+cycle and its 2 fF in the kit's sky130_fd_sc_hd__ff_100C_1v95 Liberty for dfrtp_1). That is 1.1 uA of the 5 uA
+power-down limit, of which the macro (1.82 uA) and the sequencer (0.45 uA) take 2.27 uA in the CI run on commit
+884b7d2. On the gated clock the release also leaves reset_sync[1] through the same clock tree that clocks the flops it
+resets, so the removal check does not lose the insertion delay of the gate and the tree (0.33 ns at the fast corner).
+
 ### Read handshake
 
 The core registers rd and a at a rising edge. If the sequencer drives a request after edge n, the core starts the
@@ -45,9 +62,9 @@ follow each other every cycle, so while word w is taken at edge n+2, the core st
 
 ### Autoload
 
-The first rising edge after rst_n is released raises en, and count then runs through the four wake cycles (t_wake,
-200 ns at 20 MHz). rd rises after the fourth edge with en high, so the first read starts five cycles after en rose.
-a steps through words 0 to 15, one request every cycle. Each word taken is presented on data with data_valid high
+The third rising edge after rst_n is released raises en, since reset_sync takes the first two, and count then runs
+through the four wake cycles (t_wake, 200 ns at 20 MHz). rd rises after the fourth edge with en high, so the first
+read starts five cycles after en rose. a steps through words 0 to 15, one request every cycle. Each word taken is presented on data with data_valid high
 for the next cycle. Word 15 is taken 21 edges after the one that raised en. autoload_done rises with its data_valid
 and en falls, so the core is powered down. The core clears dout while en is low, and data keeps word 15.
 
@@ -88,7 +105,8 @@ derate (set_timing_derate -early 0.95 -late 1.05).
 
 | Ports | Max | Min | Reason |
 |---|---|---|---|
-| rst_n, read_en, addr | 10 ns in | 1 ns in | launched by the chip's own registers on clk |
+| rst_n | false path | | the power-on reset, asynchronous to clk and released by reset_sync |
+| read_en, addr | 10 ns in | 1 ns in | launched by the chip's own registers on clk |
 | data, data_valid, autoload_done, read_error | 10 ns out | 0 ns out | captured by the chip's registers on clk |
 | dout, dvalid | 40 ns in | 1 ns in | the 40 ns access time limit after the edge that starts the read, and the core model's hold of about 1 ns after the edge that samples them |
 | en, rd, a | 10 ns out | 0 ns out | registered by the core at the next edge |
@@ -100,22 +118,24 @@ Inputs are driven by a sky130_fd_sc_hd__buf_2 and outputs carry 20 fF.
 `flow/run_flow.tcl` runs the stock flow (`make -f $FLOW_HOME/Makefile`, `flow/config.mk`) into `build/flow` on two
 cores. It repairs at two corners, slow (sky130_fd_sc_hd__ss_n40C_1v60, the slowest Liberty at 1.60 V) and fast
 (sky130_fd_sc_hd__ff_n40C_1v95, the fastest), with DONT_BUFFER_PORTS = 1 and a clock tree of
-sky130_fd_sc_hd__clkbuf_2 without dummy loads. The figures below are from `make all` and the sequencer and flow
-benches on commit 2026232, after `make clean`.
+sky130_fd_sc_hd__clkbuf_2 without dummy loads. The figures below are from `tclsh flow/run_flow.tcl` (the recipe of
+`make flow`) and `signoff sim signoff/pistil_fuse.toml flow sequencer` on commit 9830391.
 
 | Figure | Value |
 |---|---|
-| cells after synthesis | 124, of which 25 flops (21 dfrtp_1, 4 edfxtp_1) and the clock gate |
-| cells in the final netlist | 127 logic cells, among them the same 25 flops, 3 clkbuf_2 of the clock tree, 2 dlygate4sd3_1 for hold and 4 buffers for fanout, and 52 taps and 448 fill cells |
-| die | 70.8 um by 70.8 um, 1514 um2 of cells |
+| cells after synthesis | 133, of which 27 flops (23 dfrtp_1, 4 edfxtp_1) and the clock gate |
+| cells in the final netlist | 143 logic cells, among them 27 flops (22 dfrtp_1, a dfrtp_2 for reset_sync[1], which drives the 21 register resets, and 4 edfxtp_1), 3 clkbuf_2 of the clock tree, 7 dlygate4sd3_1 for hold and 7 buffers for fanout, and 67 taps and 482 fill cells |
+| die | 72.6 um by 72.6 um, 1670 um2 of cells |
 | routing and antenna violations | 0 |
-| slow corner slack, setup and hold | 7.707 ns and 0.269 ns |
-| fast corner slack, setup and hold | 9.324 ns and 0.342 ns |
-| flow run time | 78 s on two cores (55 s to 76 s in earlier runs of the same flow on a busier or quieter machine) |
+| slow corner slack, setup and hold | 7.288 ns and 0.115 ns |
+| fast corner slack, setup and hold | 9.208 ns and 0.099 ns |
+| flow run time | 87 s on two cores (55 s to 78 s in earlier runs before the reset synchroniser, on a busier or quieter machine) |
 
-The worst setup path starts at dvalid, whose 40 ns budget leaves 10 ns for the logic. The worst hold paths run from
-dout to data and from rst_n to the flops' reset (removal), because the clock reaches the flops through the gate and
-the tree, and the flow put a delay cell on rst_n and on dout6.
+The worst setup path starts at dvalid, whose 40 ns budget leaves 10 ns for the logic. The worst hold-type paths are
+the removal checks from reset_sync[1] to the registers' resets (data[4] at both corners). reset_sync[1] is clocked
+from the same clock tree leaf as the flops that it resets, so the release arrives one clock-to-output delay after
+their edge, against a removal time of about 0.27 ns at the fast corner. rst_n itself is a false path. The flow put
+delay cells on seven of the dout bits for their 1 ns input hold.
 
 ## Transistor netlist
 
@@ -129,22 +149,24 @@ and VNB to vss. Its ports are, in order:
 
 `make sequencer-spice` simulates it as transistors through `.lib .../libs.tech/combined/sky130.lib.spice`, in two
 runs on one core. The first, at tt, 1.80 V, 27 C, releases reset with the clock running, feeds dvalid and dout from
-pulse sources, and checks that en rises at the first edge, rd four edges later, that a counts 1 to 6 over the next
+pulse sources, and checks that en rises at the third edge after the release, rd four edges later, that a counts 1 to 6 over the next
 edges and that data follows dout. It also checks that the clock gate's nfet comes out at W = 0.65 um and L = 0.15 um,
 since the kit's cell netlists give sizes such as `w=650000u`, which are right only under the combined library's
 `scale=1.0u`. The second runs the whole autoload at ff, 1.98 V, 125 C and measures the supply current in power-down,
 first with clk still running at 20 MHz, then with it stopped.
 
-| Figure (make sequencer-spice on commit 2026232) | Value |
-|---|---|
-| supply current while reading, tt, 1.80 V, 27 C, 20 MHz | 18.1 uA |
-| power-down, ff, 1.98 V, 125 C, clk running at 20 MHz | 0.419 uA |
-| power-down, ff, 1.98 V, 125 C, clk stopped (leakage) | 0.214 uA |
+| Figure | make sequencer-spice on commit 9830391 | the same on commit 2026232, before reset_sync |
+|---|---|---|
+| supply current while reading, tt, 1.80 V, 27 C, 20 MHz | 18.5 uA | 18.1 uA |
+| power-down, ff, 1.98 V, 125 C, clk running at 20 MHz | 0.427 uA | 0.419 uA |
+| power-down, ff, 1.98 V, 125 C, clk stopped (leakage) | 0.222 uA | 0.214 uA |
 
-The kit's cell netlists give no drain and source areas, so junction leakage and capacitance are not in these
-figures. In a run outside make on the same netlist with areas added for 0.29 um of diffusion beside every gate, the
-power-down current at ff, 1.98 V, 125 C rose to 0.220 uA with the clock stopped and to 0.457 uA with it running.
-`make sequencer-spice` took 5 minutes on one core.
+The two flops of reset_sync and the larger netlist add 8 nA in power-down with the clock running or stopped alike,
+which is leakage alone, since reset_sync is clocked from the gate. The kit's cell netlists give no drain and source
+areas, so junction leakage and capacitance are not in these figures. In a run outside make on the netlist of commit
+2026232 with areas added for 0.29 um of diffusion beside every gate, the power-down current at ff, 1.98 V, 125 C
+rose to 0.220 uA with the clock stopped and to 0.457 uA with it running. `make sequencer-spice` took 4 min 21 s on
+one core of a busy machine.
 
 ## Verification
 
@@ -155,7 +177,7 @@ netlist, and prints `failures` and `reset_unknowns` summed over both. Every chec
 
 | Case | Checks |
 |---|---|
-| autoload at 20 MHz and at 5 MHz | 16 words in order on consecutive cycles, requests to addresses 0 to 15, five cycles of en before the first read, 22 edges from reset release to autoload_done, then en low, data held, the gated clock stopped |
+| autoload at 20 MHz and at 5 MHz | 16 words in order on consecutive cycles, requests to addresses 0 to 15, five cycles of en before the first read, 24 edges from reset release to autoload_done, then en low, data held, the gated clock stopped |
 | one-cycle user read of word 5, address then 9 | word 5, one read at address 5, a full wake |
 | read_en during a user read's wake | both words, in order |
 | read_en during the autoload, and during its wake | the autoload unchanged, then the requested word |
@@ -163,16 +185,24 @@ netlist, and prints `failures` and `reset_unknowns` summed over both. Every chec
 | a read whose dvalid never comes | one read_error, four attempts, data unchanged |
 | autoload with three failing reads | all 16 words right |
 | autoload on a core that never answers | autoload_done, 16 read_error pulses |
-| reset in the middle of the autoload | every output cleared within 2 ns, then a whole autoload |
+| reset in the middle of the autoload | every output cleared within 3 ns (two flop delays of the netlist's unit-delay models), then a whole autoload |
 
-The reset test asserts rst_n at power-up with every input unknown, stops and restarts the clock, releases reset and
-drives random inputs from a fixed seed for 400 cycles, resets again with unknown inputs, and counts every sample at
-which an output is X or Z, taken at each output change and every quarter period. Both benches took about 0.3 s
-each on either view.
+The reset test asserts rst_n at power-up with every input unknown and stops and restarts the clock in reset. It then
+releases rst_n at four phases of the clock: a quarter period before a rising edge, at the edge, 0.2 ns after it and
+at the falling edge. At each phase a stand-in for the core answers every read with a word that names its address,
+and the test checks a whole autoload, resets from power-down, resets again in the middle of the next autoload, and
+checks the autoload after that. Each reset must clear every output within 3 ns. In each checked autoload en must rise
+at the third rising edge after the release (the second or the third after a release at the edge itself), the reads
+must start at addresses 0 to 15 in order, the words 0 to 15 must be presented in order without read_error, and
+autoload_done must rise 21 edges after en. The test then releases reset and drives random inputs from a fixed seed
+for 400 cycles, resets again with unknown inputs and does the same, and counts every sample at which an output is X
+or Z, taken at each output change and every quarter period. Its checks count as failures of the bench. The bench
+makes 355 checks and the reset test 316 on each view, and the two took about 0.5 s together on either view.
 
 The planted fault `early_sample` (`tests/faults/early_sample.patch`) makes the sequencer expect each word at the
-edge after the request instead of the one after that. In `signoff run signoff/pistil_fuse.toml --only faults` on
-commit 4594488 the bench counted 138 failures with it, on the RTL.
+edge after the request instead of the one after that. In signoff's fault check with the sequencer bench alone on
+commit 9830391 the two benches counted 231 failures with it, on the RTL (138 on commit 4594488, before the reset
+test checked the autoload).
 
 `benches/flow.tcl` is the command bench `flow`. It takes the detailed router's last violation count and checks it
 against the router's DRC report, then runs OpenSTA on `6_final.odb` with its extracted parasitics once per corner,
