@@ -9,7 +9,8 @@ access time from the clock edge to data valid: wake from power-down, reads of wo
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias vbias 0 3.3
-iiref vbias iref 10u
+.param iref=10u
+iiref vbias iref {iref}
 
 * control inputs through a source impedance, edges of 0.5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)

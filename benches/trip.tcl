@@ -13,6 +13,15 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 }
 set vdd $env(SIGNOFF_VDD)
 
+# reference current, 10 uA unless the corner's params give iref in A
+set iref 10u
+if {[info exists env(SIGNOFF_IREF)]} {
+    set iref $env(SIGNOFF_IREF)
+    if {![string is double -strict $iref] || $iref <= 0} {
+        fail "SIGNOFF_IREF is '$iref', not a current in A"
+    }
+}
+
 # the blocks beside the channel come from the sign-off netlist where it lists them, and otherwise from their schematics
 set stream [open $env(SIGNOFF_NETLIST)]
 set netlist [read $stream]
@@ -49,7 +58,7 @@ set deck [format {* trip resistance, one column and one cell under a resistance 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias vbias 0 3.3
-iiref vbias iref 10u
+iiref vbias iref %s
 
 * controls through a source impedance; with wake=0 en and rd are high from the operating point and the read starts
 * at the 2 ns edge, and with wake=1 the macro starts powered down, en rises at 2 ns and the read starts at the
@@ -127,7 +136,7 @@ cdvalid dvalid vss 5f
 
 .save v(bl) v(sae) v(dvalid) v(dout) i(vcell)
 .end
-} [join [lmap path $includes {string cat ".include \"$path\""}] \n]]
+} [join [lmap path $includes {string cat ".include \"$path\""}] \n] $iref]
 
 set stream [open trip.sp w]
 puts -nonewline $stream $deck
