@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG = signoff/pistil_fuse.toml
 
-.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings model-records autoload-5mhz signoff clean
+.PHONY: all netlists layout flow sequencer-netlist sequencer-spice plot test read crossings model-records autoload-5mhz iref-range signoff clean
 
 all: netlists layout flow sequencer-netlist
 
@@ -144,6 +144,18 @@ model-records: netlists layout
 autoload-5mhz: all
 	$(SIGNOFF) sim records/pistil_fuse.toml autoload_5mhz --corner tt --at vdd=1.8 --at temp=27 --out build/autoload-5mhz
 	@cat build/autoload-5mhz/spec/autoload_5mhz/*/post.log
+
+# the trip search without mismatch and the access bench over the reference current, outside sign-off: tt and ss at
+# both temperature ends, at the ends of the iref range and at 10 uA, then the datasheet's table from that run
+IREF_RANGE = records/iref_range.toml
+IREF_RUN = $(SIGNOFF) sim $(IREF_RANGE) trip access --corner tt_iref_min,tt,tt_iref_max,ss_iref_min,ss,ss_iref_max \
+	--at temp=-40,125 --samples 0 -j 2 --out build/iref-range
+IREF_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
+
+iref-range: netlists layout
+	@echo "iref-range: 12 trip searches and 12 access runs, about 30 CPU min, two at a time"
+	OMP_NUM_THREADS=1 $(IREF_RUN)
+	$(TCLSH) scripts/iref_table.tcl build/iref-range doc/datasheet.md signoff/pistil_fuse.limits.toml "$(IREF_COMMIT)"
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
