@@ -249,6 +249,7 @@ Records outside sign-off, each run once and kept in `doc/` or `model/`:
 | `make autoload-5mhz` | the array bench's autoload through the sequencer's transistors at a 5 MHz clock, at tt | about 30 CPU min |
 | `make sequencer-spice` | the sequencer's transistor netlist alone: its outputs at tt, and its supply current in power-down at ff, 1.98 V, 125 C with the clock running and stopped | about 5 min |
 | `make noise` | .noise of one sense channel at its trip current, at tt and at ss at both temperature ends | about 1 min |
+| `make iref-range` | the trip search without mismatch and the access bench at tt and at ss, 1.60 V, at -40 C and 125 C, with 8 uA, 10 uA and 12 uA into iref, and the Datasheet's table of them | about 28 CPU min, two runs at a time |
 | `make datasheet-plots RUN=... COMMIT=...` | the Datasheet's curves from a sign-off run folder | seconds |
 
 The shortest bench of each block also runs at the crossings of the specification's ranges that the sign-off corners

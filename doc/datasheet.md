@@ -59,7 +59,7 @@ the project overview, under Ports of fuse_core and Changes from the plan.
 |---|---|---|---|---|
 | Supply vdd | 1.60 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Reference current into iref | | 10 | | uA |
+| Reference current into iref | 8 | 10 | 12 | uA |
 | Clock frequency | | | 20 | MHz |
 
 ## Electrical characteristics
@@ -107,6 +107,40 @@ reaches about 1.5 us after en falls, and the sequencer's after its autoload, wit
 still running at 20 MHz. The sequencer's slack is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners, one corner loaded at a time. The noise row is an estimate from .noise and is described under Noise
 below.
+
+Every bias of the core and every ramp of the read timer are mirrored from iref, so the reference-current range was
+run on the trip search without mismatch and the access bench, both on the extracted channel, at tt and at ss, 1.60 V,
+each at -40 C and 125 C, and at 8 uA, 10 uA and 12 uA. The table below is written by `make iref-range`, which runs
+`signoff sim records/iref_range.toml trip access --corner tt_iref_min,tt,tt_iref_max,ss_iref_min,ss,ss_iref_max
+--at temp=-40,125 --samples 0 -j 2` and collects the figures with `scripts/iref_table.tcl`.
+
+| Reference current | Corner | Temperature | Trip resistance | 500 ohm and 5 kohm reads | Access time | Run |
+|---|---|---|---|---|---|---|
+| 8 uA | tt, 1.80 V | -40 C | 1950 ohm | right | 23.6 ns | `make iref-range`, fb7a6df |
+| 10 uA | tt, 1.80 V | -40 C | 1928 ohm | right | 21.2 ns | `make iref-range`, fb7a6df |
+| 12 uA | tt, 1.80 V | -40 C | 1888 ohm | right | 18.8 ns | `make iref-range`, fb7a6df |
+| 8 uA | tt, 1.80 V | 125 C | 2307 ohm | right | 24.3 ns | `make iref-range`, fb7a6df |
+| 10 uA | tt, 1.80 V | 125 C | 2331 ohm | right | 21.9 ns | `make iref-range`, fb7a6df |
+| 12 uA | tt, 1.80 V | 125 C | 2344 ohm | right | 20.1 ns | `make iref-range`, fb7a6df |
+| 8 uA | ss, 1.60 V | -40 C | 2177 ohm | right | 37.6 ns | `make iref-range`, fb7a6df |
+| 10 uA | ss, 1.60 V | -40 C | 2177 ohm | right | 27.1 ns | `make iref-range`, fb7a6df |
+| 12 uA | ss, 1.60 V | -40 C | 2283 ohm | right | 24.4 ns | `make iref-range`, fb7a6df |
+| 8 uA | ss, 1.60 V | 125 C | 2620 ohm | right | 28.5 ns | `make iref-range`, fb7a6df |
+| 10 uA | ss, 1.60 V | 125 C | 2661 ohm | right | 25.3 ns | `make iref-range`, fb7a6df |
+| 12 uA | ss, 1.60 V | 125 C | 2704 ohm | right | 23.5 ns | `make iref-range`, fb7a6df |
+
+At both ends of the range, and at 10 uA, every read of the 500 ohm and the 5 kohm cell is right (reads_ok is 1) at
+every point, and the access bench reads both of its words right. No figure misses its limit. The stretch access time
+of 20 ns is missed at 11 of the 12 points, as it is at 10 uA. The trip resistance moves by at most 4.9% from its
+figure at 10 uA (ss, -40 C, 12 uA), against the trip search's resolution of 0.5%.
+
+The low end is set by the wake at ss, 1.60 V, -40 C. The bias references are charged from iref, so they settle later
+at a lower current, and the first read after a wake takes 37.6 ns at 8 uA against 24.8 ns at 10 uA, 2.4 ns within
+the 40 ns limit. At 7 uA the clamp bias has not settled by the first read, and both reads of the access bench end
+without dvalid, while 9 uA gives 28.6 ns (`signoff sim signoff/pistil_fuse.toml access --corner ss --at temp=-40
+--at iref=7e-6,9e-6 -j 2` on commit fb7a6df). The range is therefore not taken below 8 uA. It is not taken above
+12 uA either, because half of the bitline level is IB1 in a resistor, so the fuse voltage of the column bench rises
+with iref, and the other rows of the table above were run at 10 uA only.
 
 ## Read timing
 
