@@ -161,3 +161,69 @@ time) were reviewed once more by reading the specification, the plan and the cir
        8 of data, and 4 for the address of a request that waits), and its transistors draw 0.21 uA at ff, 1.98 V,
        125 C with the clock stopped (make sequencer-spice), against the 2 uA that the plan gives it.
      - supply bench with the sequencer as transistors on a supply of its own (row powerdown_current)
+
+Beyond the specification
+------------------------
+
+Once every row was met, the plan's later parts (the sense timing over temperature, the sign-off time budget, the
+drawn array and the margin-read mode) were reviewed in one more pass by reading the specification, the plan, the
+circuit as built and its measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A strobe that only waits for the sense nodes cannot meet the access limit. At ss, 1.60 V, 125 C they start
+       from 0 V and rise with a time constant of about 13 ns, so 95% of their level comes about 40 ns after the
+       edge, and dvalid later still.
+     - high
+     - Open. The sense path must reach its level faster (legs biased between reads, nodes preset near their
+       level, or a lower load carrying a larger copy) and the strobe must then track it, as the plan's section
+       Sense timing over temperature sets out. Not built yet.
+     - today the access bench (rows access_time and access_time_stretch, the stretch missed); the row
+       sense_settled at every corner and both temperature ends is still to be written with the new sense timing
+   * - Q2
+     - A settled share of the sense-node difference is 0/0 for a cell at the trip point, and a read allowed to
+       time out near balance would fail the trip search, which gives a sample no figure when any read ends
+       without dvalid.
+     - medium
+     - Open. The settled share is to be judged on 500 ohm and 5 kohm cells, and the trip point as the strobed
+       trip without mismatch within 2% of the DC trip point of the same circuit. Every read of any resistance must
+       end with dvalid, and the latch must decide within 3 ns of sae at 1 mV.
+     - to be written with the new sense timing: rows sense_settled, trip_settled and latch_decision at every
+       corner and both temperature ends, and the trip search with 40 samples at the crossings of the passives
+       (make crossings). Today the trip bench already fails a sample on any search read without dvalid
+   * - Q3
+     - The sign-off time targets did not add up. With the levers measured before (device bypass, a larger step)
+       the run still came to about 205 CPU minutes against the budget.
+     - medium
+     - The budget is 180 CPU minutes for the whole CI run, and every part of it rests on a measured gain. The
+       levers used, and the comparison of each changed deck at every point, are in the README's section
+       Simulation time.
+     - CI log: GNU time's user plus system time of the whole run, printed at its end, and the README's ledger
+   * - Q4
+     - A blown bit drawn as a bench resistor with a copy of the select device has no bitline or wordline segment,
+       so a bitline with blown bits extracts in pieces and LVS fails. Keeping the drawn strip and adding the
+       resistor puts them in parallel (about 370 ohm), and every blown bit reads intact.
+     - high
+     - Open, with the drawn array. The array is to be drawn with a strip at every position for its DRC and LVS,
+       and the benches use two leaves, the strip and the bit cell with its select device and wire segments, so a
+       blown position swaps the strip alone for the bench resistor.
+     - the drawn array's own configuration (DRC, LVS), and the array and column benches on the drawn leaves; not
+       built yet
+   * - Q5
+     - A margin read that changes only the reference leg leaves the fuse leg's sense level at its copy times
+       64 kohm. At half the trip point that is above vdd at 1.60 V, and at twice it below the latch's range, where
+       a 5 kohm fuse would read weak in about 45% of parts at ss, 125 C.
+     - medium
+     - Open, with the margin-read mode. Both legs' loads are to switch together, the switches stay out of series
+       with the trip resistor and its replica, and the upper point stays below 5 kohm over one plus three sigma
+       over mean of the trip spread (about 4 kohm).
+     - margin-mode trip searches at every corner and both ends, and a 5 kohm cell read in the upper margin mode
+       over 40 mismatch samples; not built yet

@@ -138,7 +138,8 @@ timing constraints and flow figures, is the document autoload_seq beside the RTL
 | en, rd, a[3:0] | out to fuse_core | power enable, read request and word address |
 | dout[7:0], dvalid | in from fuse_core | read data and its flag |
 
-The first edge after reset raises en. After four wake cycles the sequencer requests words 0 to 15, one every cycle,
+rst_n is asserted at once and released through two flops on the gated clock, so every flop leaves reset at the same
+edge, and the third edge after the release raises en. After four wake cycles the sequencer requests words 0 to 15, one every cycle,
 and takes each word at the second rising edge after its request, while the core already starts the next one. Each
 word is presented on data with data_valid for one cycle. After word 15 autoload_done rises and en falls. A read_en in
 power-down loads addr into the core's address at once and holds it through the wake until the word is taken, so a
@@ -216,7 +217,7 @@ the schematic's 133.9 um.
 | sense_latch | Port en added; the cross-coupled pfets are LVT (W/L 2/0.35) | it resets the latch in power-down; with standard pfets the latch held both outputs near 0.65 V for more than 18 ns at ss, 1.60 V, -40 C with 20 mV at its inputs |
 | fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
 | bias_gen | The vclamp replica's 0.10 V is half IB1 in two res_high_po resistors in parallel and half a diode voltage divided by the same two resistors (W=16 L=0.5 diode fed by four pbias units) | IB1 times one resistor followed the resistor corner and temperature, and the bitline left 0.08 V to 0.12 V at two crossings (0.0746 V and 0.121 V); now 0.0903 V to 0.1096 V at the sign-off corners and every crossing (the record Bitline level over corners) |
-| autoload_seq | Port read_error added; a read_en while busy waits with its address; 25 flops (13 of control, 8 of data, 4 for the waiting address) where the plan has about a dozen | a word whose reads all fail must be reported and the autoload must still end; a request during the autoload must not be lost; the transistors leak 0.21 uA at ff, 1.98 V, 125 C with the clock stopped, a tenth of the 2 uA that the plan gives the sequencer |
+| autoload_seq | Port read_error added; a read_en while busy waits with its address; the reset is released through two flops; 27 flops (13 of control, 8 of data, 4 for the waiting address, 2 that release the reset) where the plan has about a dozen | a word whose reads all fail must be reported and the autoload must still end; a request during the autoload must not be lost; the transistors leak 0.22 uA at ff, 1.98 V, 125 C with the clock stopped (make sequencer-spice on 9830391), a tenth of the 2 uA that the plan gives the sequencer; rst_n comes from the chip's power-on reset, asynchronous to clk |
 
 ## Running it
 

@@ -109,7 +109,7 @@ Liberty corners, one corner loaded at a time. The noise row is an estimate from 
 below.
 
 Every bias of the core and every ramp of the read timer are mirrored from iref, so the reference-current range was
-run on the trip search without mismatch and the access bench, both on the extracted channel, at tt and at ss, 1.60 V,
+run on the trip search without mismatch and the access bench, both on the drawn channel with the other blocks as schematics, at tt and at ss, 1.60 V,
 each at -40 C and 125 C, and at 8 uA, 10 uA and 12 uA. The table below is written by `make iref-range`, which runs
 `signoff sim records/iref_range.toml trip access --corner tt_iref_min,tt,tt_iref_max,ss_iref_min,ss,ss_iref_max
 --at temp=-40,125 --samples 0 -j 2` and collects the figures with `scripts/iref_table.tcl`.
@@ -137,7 +137,7 @@ figure at 10 uA (ss, -40 C, 12 uA), against the trip search's resolution of 0.5%
 The low end is set by the wake at ss, 1.60 V, -40 C. The bias references are charged from iref, so they settle later
 at a lower current, and the first read after a wake takes 37.6 ns at 8 uA against 24.8 ns at 10 uA, 2.4 ns within
 the 40 ns limit. At 7 uA the clamp bias has not settled by the first read, and both reads of the access bench end
-without dvalid, while 9 uA gives 28.6 ns (`signoff sim signoff/pistil_fuse.toml access --corner ss --at temp=-40
+without dvalid, while at 9 uA the access time, the later of its two reads, is 28.6 ns (`signoff sim signoff/pistil_fuse.toml access --corner ss --at temp=-40
 --at iref=7e-6,9e-6 -j 2` on commit fb7a6df). The range is therefore not taken below 8 uA. It is not taken above
 12 uA either, because half of the bitline level is IB1 in a resistor, so the fuse voltage of the column bench rises
 with iref, and the other rows of the table above were run at 10 uA only.
@@ -161,10 +161,11 @@ A read that has not decided when the core's timeout ramp runs out ends with dval
 word three times, and after the fourth attempt asserts read_error for one cycle in place of data_valid, and autoload
 goes on with the next word. In autoload a retry costs two cycles, because the next word is already in flight.
 
-After rst_n is released the first rising edge raises en, and after four wake cycles the sequencer requests words 0 to
-15 back to back. It presents each word on data with data_valid for one cycle, raises autoload_done with the data_valid
-of word 15, and lowers en. autoload_done rises at the 22nd edge after reset is released, 1.05 us after the first at 20
-MHz and 4.2 us at 5 MHz. A read_en in this idle state captures addr at once, wakes the core, and after the wake reads
+rst_n can be asserted at any time and is released inside the sequencer through two flops, so the third rising edge
+after its release raises en. After four wake cycles the sequencer requests words 0 to 15 back to back. It presents
+each word on data with data_valid for one cycle, raises autoload_done with the data_valid of word 15, and lowers en.
+autoload_done rises at the 24th edge after reset is released, 1.15 us after the first at 20 MHz and 4.6 us at 5
+MHz. A read_en in this idle state captures addr at once, wakes the core, and after the wake reads
 that word, so a one-cycle request whose address then changes still returns the requested word. A read_en while the
 sequencer is busy waits, one deep, with its address, and is served as soon as the current word is taken.
 
