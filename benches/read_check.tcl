@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: read_check.tcl ?READS VDD? ?PATTERN?
+# usage: read_check.tcl ?-all? ?READS VDD? ?PATTERN?
 # defaults: $SIGNOFF_DIR/reads.txt, $SIGNOFF_VDD, tests/cases/pattern.txt
+# with -all every word of the pattern must be read by the core, and a word that is not counts its eight bits
 
 # a read starts at a rising clk edge with rd high; its word is taken at the next rising edge,
 # with dout and dvalid sampled a setup time before it and dvalid again a hold time after it
@@ -111,6 +112,11 @@ proc read_pattern {path} {
     return $words
 }
 
+set every_word 0
+if {[lindex $argv 0] eq "-all"} {
+    set every_word 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] == 3} {
     lassign $argv reads_path vdd pattern_path
 } elseif {[llength $argv] <= 1 && [info exists env(SIGNOFF_DIR)] && [info exists env(SIGNOFF_VDD)]} {
@@ -140,6 +146,7 @@ if {$outputs eq {}} {
 set edges [rising_edges $times [column $table v(clk)] $threshold]
 set wrong [dict create]
 set reads 0
+set read_words [dict create]
 foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
     if {[value_at $times [column $table v(rd)] $edge] < $threshold} continue
     set address 0
@@ -148,7 +155,11 @@ foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
             incr address [expr {1 << $bit}]
         }
     }
+    if {![dict exists $pattern $address]} {
+        fail "word $address is read but not in the pattern"
+    }
     set expected [dict get $pattern $address]
+    dict set read_words $address 1
     set sample [expr {$next - $setup}]
     set valid [expr {[value_at $times [column $table v(dvalid)] $sample] >= $threshold &&
                      [value_at $times [column $table v(dvalid)] [expr {$next + $hold}]] >= $threshold}]
@@ -171,6 +182,16 @@ if {$reads == 0} {
     fail "no read was started (no rising clk edge with rd high and a later edge)"
 }
 puts "reads = $reads"
+if {$every_word} {
+    foreach address [lsort -integer [dict keys $pattern]] {
+        if {![dict exists $read_words $address]} {
+            puts "word $address not read"
+            foreach bit {0 1 2 3 4 5 6 7} {
+                dict set wrong $address,$bit 1
+            }
+        }
+    }
+}
 
 # with the sequencer in the bench, the words that it presents on data with data_valid, in autoload order 0 to 15;
 # a bit is counted once when the core or the sequencer has it wrong, a missing word counts 8, an extra word 8, and an

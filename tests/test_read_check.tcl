@@ -81,10 +81,28 @@ proc waveform {name changes} {
     return $path
 }
 
-proc run_checker {path} {
+proc run_checker {path {options {}} {words {}}} {
     global checker vdd pattern
-    set status [catch {exec tclsh $checker $path $vdd $pattern 2>@1} output]
+    set status [catch {exec tclsh $checker {*}$options $path $vdd [expr {$words eq "" ? $pattern : $words}] 2>@1} output]
     list $status $output
+}
+
+# a pattern of the first count words of the fixed one
+proc short_pattern {count} {
+    global pattern folder
+    set stream [open $pattern]
+    set kept {}
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^(\d+)\s+[01]{8}$} [string trim $line] -> address] && $address < $count} {
+            lappend kept [string trim $line]
+        }
+    }
+    close $stream
+    set path [file join $folder pattern_$count.txt]
+    set stream [open $path w]
+    puts $stream [join $kept \n]
+    close $stream
+    return $path
 }
 
 proc figure {output name} {
@@ -127,5 +145,18 @@ expect read_check_garbled_file_fails {$status != 0}
 
 lassign [run_checker [waveform no_dvalid_column {drop v(dvalid)}]] status output
 expect read_check_missing_vector_fails {$status != 0}
+
+# every word of the pattern must be read with -all: 13 of the 16 are missing, 8 bits each
+lassign [run_checker [waveform clean {}] -all] status output
+expect read_check_all_counts_unread_words {$status == 0 && [figure $output reads] == 3 && [figure $output errors] == 104}
+
+lassign [run_checker [waveform clean {}] -all [short_pattern 3]] status output
+expect read_check_all_words_read {$status == 0 && [figure $output errors] == 0}
+
+lassign [run_checker [waveform one_bit {bit {2 3}}] -all [short_pattern 3]] status output
+expect read_check_all_with_flipped_bit {$status == 0 && [figure $output errors] == 1}
+
+lassign [run_checker [waveform clean {}] {} [short_pattern 2]] status output
+expect read_check_word_outside_pattern_fails {$status != 0}
 
 file delete -force $folder
