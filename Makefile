@@ -63,11 +63,11 @@ plot: build/layout/sense_channel.gds
 test: netlists
 	$(TCLSH) tests/run.tcl
 
-# typical read of the whole array, each word against the pattern
+# typical autoload of the whole array through the sequencer's transistors, each word against the pattern
 read: all
-	@echo "read: the array bench at tt, 1.80 V, 27 C (the sequencer's autoload from reset, 16 reads at 20 MHz), one ngspice run of about 7 min on one core, on the drawn channel; the 16 words follow when it ends"
-	$(SIGNOFF) sim $(CONFIG) array --corner tt --at vdd=1.8 --at temp=27
-	@cat build/signoff/pistil_fuse.sim.array/spec/array/*/post.log
+	@echo "read: the autoload bench at tt, 1.80 V, 27 C (the sequencer's autoload from reset, 16 reads at 20 MHz), one ngspice run of about 6 min on one core, on the drawn channel; the 16 words follow when it ends"
+	$(SIGNOFF) sim $(CONFIG) autoload --corner tt --at vdd=1.8 --at temp=27
+	@cat build/signoff/pistil_fuse.sim.autoload/spec/autoload/*/post.log
 
 # each block's shortest bench at the crossings of the specification's ranges, outside sign-off
 CROSSINGS = crossings/pistil_fuse.toml
