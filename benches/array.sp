@@ -12,8 +12,9 @@ vbias vbias 0 3.3
 iiref vbias iref 10u
 
 * the sequencer's outputs as sources: en at the first edge, four wake cycles, then words 0 to 15 requested back to
-* back from the edge at 205 ns; each output moves 1 ns after its clock edge with an edge of 0.5 ns, as the
-* sequencer's transistors do, and rd and en fall after the edges that start and take word 15
+* back from the edge at 205 ns, and rd and en fall after the edges that start and take word 15; each output crosses
+* half the supply 1 ns after its clock edge, about the latest that the sequencer's transistors move them (1.0 ns to
+* 1.2 ns at ss, 1.60 V, -40 C and 0.55 ns at tt in the sign-off run on commit 4285852)
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
 ven en_src 0 pwl(0 0 6n 0 6.5n {vdd} 1056n {vdd} 1056.5n 0)
 vrd rd_src 0 pwl(0 0 206n 0 206.5n {vdd} 1006n {vdd} 1006.5n 0)
