@@ -47,8 +47,9 @@ cread_error read_error 0 5f
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data_valid) v(autoload_done) v(read_error)
 * this bench judges the reads only, so it runs at a largest step of 0.3 ns, where every read is the same as at the
-* print step; the bitline peaks need 0.1 ns and are measured by the column bench
-tran 0.1n 4410n 0 0.3n
+* print step; the bitline peaks need 0.1 ns and are measured by the column bench. The reset release takes two edges
+* of the 200 ns clock before en rises
+tran 0.1n 4810n 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
