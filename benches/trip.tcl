@@ -125,7 +125,7 @@ cwire_sae sae vss 50f
 cdout dout vss 5f
 cdvalid dvalid vss 5f
 
-.save v(bl) v(sae) v(dvalid) v(dout) i(vcell)
+.save v(bl) v(sae) v(dvalid) v(dout) v(snf) v(snr) i(vcell)
 .end
 } [join [lmap path $includes {string cat ".include \"$path\""}] \n]]
 
@@ -136,20 +136,32 @@ file delete -force trip_session.log
 
 # The 500 ohm and 5 kohm reads are the first read after a wake, as at power-up, and the search reads start idle.
 # Each read must end by the edge after its own, so dvalid has to rise within 50 ns of the read edge.
-# The search keeps its largest step at the print step, because 0.2 ns already moves a trip point by one bisection
-# step at 125 C. The two margin reads only have to read right, and at 0.3 ns they read as at 0.1 ns at every corner
-# of the drawn channel's bench, with dvalid within 0.2 ns.
+# The search keeps its largest step at the print step, because 0.2 ns already moves a trip point by more than the
+# search's resolution at 125 C. The two margin reads only have to read right, and at 0.3 ns they read as at 0.1 ns at
+# every corner of the drawn channel's bench, with dvalid within 0.2 ns.
 set timing [list step 0.1e-9 largest 0.1e-9 margin_largest 0.3e-9 stop 50e-9 margin_stop 252e-9 \
     margin_params {wake 1} search_params {wake 0}]
-set search [expr {[lindex $argv 0] ne "margin"}]
-if {[catch {trip::[expr {$search ? "find" : "check"}] trip.sp vdd $vdd {*}$timing log trip_session.log} result]} {
+# the margin reads alone (margin), the search alone (search), or both
+set mode [lindex $argv 0]
+if {$mode ni {"" margin search}} {
+    fail "unknown mode '$mode', which is margin, search or none"
+}
+if {$mode eq "margin"} {
+    set status [catch {trip::check trip.sp vdd $vdd {*}$timing log trip_session.log} result]
+} else {
+    set status [catch {trip::find trip.sp vdd $vdd {*}$timing margin [expr {$mode eq ""}] log trip_session.log} result]
+}
+if {$status} {
     fail $result
 }
 
-puts [format "500 ohm read %.3f V, 5000 ohm read %.3f V, dvalid of the 500 ohm read at %.2f ns" \
-    [dict get $result intact_dout] [dict get $result blown_dout] [expr {[dict get $result valid_s] * 1e9}]]
-puts "reads_ok = [dict get $result reads_ok]"
-if {$search} {
-    puts [format "trip at %.1f ohm of fuse with %.1f ohm of select device" [dict get $result rfuse] [dict get $result select_ohm]]
+if {$mode ne "search"} {
+    puts [format "500 ohm read %.3f V, 5000 ohm read %.3f V, dvalid of the 500 ohm read at %.2f ns" \
+        [dict get $result intact_dout] [dict get $result blown_dout] [expr {[dict get $result valid_s] * 1e9}]]
+    puts "reads_ok = [dict get $result reads_ok]"
+}
+if {$mode ne "margin"} {
+    puts [format "trip at %.1f ohm of fuse with %.1f ohm of select device, found in %d reads" [dict get $result rfuse] \
+        [dict get $result select_ohm] [dict get $result search_reads]]
     puts [format "trip_ohm = %.2f" [dict get $result trip_ohm]]
 }

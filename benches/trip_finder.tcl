@@ -3,16 +3,19 @@ namespace eval trip {
     variable blown_ohm 5000.0
     variable search_low 1000.0
     variable search_high 4000.0
-    variable steps 8
+    variable resolution 1.005
+    variable balance_window {0.925 1.0}
+    variable most_reads 20
     variable serial 0
     variable log ""
-    variable cut_stop ""
+    variable loaded {}
 }
 
 # simulator session
 
 proc trip::open_session {deck simulator logfile} {
     variable log
+    variable loaded
     set log $logfile
     set channel [open |[list {*}$simulator -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
@@ -20,6 +23,7 @@ proc trip::open_session {deck simulator logfile} {
         catch {close $channel}
         error "the simulator could not load $deck: $message"
     }
+    dict unset loaded $channel
     return $channel
 }
 
@@ -85,13 +89,24 @@ proc trip::value {lines name} {
 
 # one read
 
-proc trip::transient {channel settings params rfuse stop} {
-    set lines [lmap {name value} [dict merge $params [list rfuse $rfuse]] {string cat "alterparam $name=$value"}]
+# With the setting alter, a read with the same parameters as the one before it only changes the fuse resistor, which
+# needs no reload of the deck; the transient starts from its own operating point either way. Any expression of the
+# deck's parameter rfuse other than the resistor's own then keeps its old value.
+proc trip::transient {channel settings params rfuse stop {before {}}} {
+    variable loaded
+    if {[dict exists $settings alter] && [dict get $settings alter] && [dict exists $loaded $channel] &&
+            [dict get $loaded $channel] eq $params} {
+        set lines [list "alter rfuse = $rfuse"]
+    } else {
+        set lines [lmap {name value} [dict merge $params [list rfuse $rfuse]] {string cat "alterparam $name=$value"}]
+        lappend lines reset
+        dict set loaded $channel $params
+    }
     set tran "tran [dict get $settings step] $stop"
     if {[dict get $settings largest] ne ""} {
         append tran " 0 [dict get $settings largest]"
     }
-    command $channel [join [list {*}$lines reset $tran] \n]
+    command $channel [join [list {*}$lines {*}$before $tran] \n]
 }
 
 # A measure that finds no crossing is excused here, so that the caller can
@@ -117,16 +132,20 @@ proc trip::strobed_valid {channel half} {
     return [crossing $channel valid_s "when v(dvalid)=$half rise=1 td=$strobe"]
 }
 
-# The cell's current and bitline voltage are taken as sae rises, while the
-# wordline is high and the clamp loop still holds the bitline.
-proc trip::read_cell {channel settings params rfuse stop full_stop} {
+# The cell's current, bitline voltage and both sense nodes are taken as sae rises, while the wordline is high and the
+# clamp loop still holds the bitline. Nothing after dout is measured, so the transient halts at the first dvalid
+# with sae high and again after dout has been taken; a read whose dvalid does not follow sae runs to the end of its
+# window. ngspice shortens the step that crosses a stop time, so that stop lies two largest steps beyond dout, where
+# the points around dout are those of a whole transient.
+proc trip::read_cell {channel settings params rfuse stop} {
     set half [expr {[dict get $settings vdd] / 2.0}]
     set hold [dict get $settings hold]
-    transient $channel $settings $params $rfuse $stop
+    set largest [expr {[dict get $settings largest] eq "" ? [dict get $settings step] : [dict get $settings largest]}]
+    set halted [halted [transient $channel $settings $params $rfuse $stop \
+        [list "delete all" "stop when v(dvalid) > $half when v(sae) > $half"]]]
     set valid [strobed_valid $channel $half]
-    if {($valid eq "" || $valid + $hold >= $stop) && $stop < $full_stop} {
-        set stop $full_stop
-        transient $channel $settings $params $rfuse $stop
+    if {$halted && ($valid eq "" || $valid + $hold >= $stop)} {
+        set halted [halted [command $channel "delete all\nresume"]]
         set valid [strobed_valid $channel $half]
     }
     if {$valid eq ""} {
@@ -135,10 +154,16 @@ proc trip::read_cell {channel settings params rfuse stop full_stop} {
     if {$valid + $hold >= $stop} {
         error "dvalid rose at $valid s, too late to read dout before the transient ends at $stop s"
     }
+    if {$halted} {
+        command $channel "delete all\nstop when time > [expr {$valid + $hold + 2 * $largest}]\nresume"
+    }
+    command $channel "delete all"
 
     set lines [command $channel [join [list \
         "meas tran bl_v find v(bl) when v(sae)=$half rise=1" \
         "meas tran cell_a find i(vcell) when v(sae)=$half rise=1" \
+        "meas tran snf_v find v(snf) when v(sae)=$half rise=1" \
+        "meas tran snr_v find v(snr) when v(sae)=$half rise=1" \
         "meas tran dout_v find v(dout) at=[expr {$valid + $hold}]"] \n]]
     set bitline [value $lines bl_v]
     set current [value $lines cell_a]
@@ -147,21 +172,17 @@ proc trip::read_cell {channel settings params rfuse stop full_stop} {
         error "the cell current at $rfuse ohm is $current A, so the bitline is not being read"
     }
     set blown [expr {$dout > $half}]
-    return [dict create rfuse $rfuse blown $blown dout $dout cell_ohm [expr {$bitline / $current}] valid $valid]
+    return [dict create rfuse $rfuse blown $blown dout $dout cell_ohm [expr {$bitline / $current}] valid $valid \
+        snf [value $lines snf_v] snr [value $lines snr_v]]
 }
 
-# The first search read runs over the whole window, and later ones stop a
-# little after its dvalid, which cuts each transient by about a third. A read
-# whose dvalid comes later is run again over the whole window.
+# ngspice reports a transient that stopped at a breakpoint as interrupted
+proc trip::halted {lines} {
+    expr {[lsearch -regexp $lines {simulation interrupted}] >= 0}
+}
+
 proc trip::search_read {channel settings rfuse} {
-    variable cut_stop
-    set stop [dict get $settings stop]
-    if {$cut_stop eq ""} {
-        set read [read_cell $channel $settings [dict get $settings search_params] $rfuse $stop $stop]
-        set cut_stop [expr {min($stop, 1.3 * [dict get $read valid] + 2e-9)}]
-        return $read
-    }
-    return [read_cell $channel $settings [dict get $settings search_params] $rfuse $cut_stop $stop]
+    read_cell $channel $settings [dict get $settings search_params] $rfuse [dict get $settings stop]
 }
 
 # search
@@ -187,9 +208,142 @@ proc trip::bisect {reader from to steps} {
     return [dict create rfuse [expr {sqrt($low * $high)}] last $last]
 }
 
+# resistance at which the sense nodes balance at sae, linear in cell conductance through the first two reads; from one
+# read, or two that lie close together, the fuse node is taken as proportional to the cell conductance and the
+# reference node as fixed
+proc trip::balance {reads from to} {
+    set first [lindex $reads 0]
+    set select [expr {[dict get $first cell_ohm] - [dict get $first rfuse]}]
+    set conductance [expr {1.0 / [dict get $first cell_ohm]}]
+    set difference [expr {[dict get $first snf] - [dict get $first snr]}]
+    set balanced ""
+    if {[llength $reads] > 1} {
+        set second [lindex $reads 1]
+        set other [expr {1.0 / [dict get $second cell_ohm]}]
+        set other_difference [expr {[dict get $second snf] - [dict get $second snr]}]
+        if {abs($other - $conductance) > 0.01 * $conductance} {
+            set slope [expr {($other_difference - $difference) / ($other - $conductance)}]
+            if {$slope <= 0} {
+                error [format "snf - snr at sae is %.4f V at %.1f ohm and %.4f V at %.1f ohm, so it does not rise with\
+                    the cell current and the sense nodes are swapped" $difference [dict get $first rfuse] \
+                    $other_difference [dict get $second rfuse]]
+            }
+            set balanced [expr {$conductance - $difference / $slope}]
+        }
+    }
+    if {$balanced eq ""} {
+        if {[dict get $first snf] <= 0 || [dict get $first snr] <= 0} {
+            error [format "the sense nodes at sae are snf %.4f V and snr %.4f V at %.1f ohm, so they give no balance" \
+                [dict get $first snf] [dict get $first snr] [dict get $first rfuse]]
+        }
+        set balanced [expr {$conductance * [dict get $first snr] / [dict get $first snf]}]
+    }
+    if {$balanced <= 0} {
+        return $to
+    }
+    expr {min(max(1.0 / $balanced - $select, $from), $to)}
+}
+
+# The latch decides with the fuse node still above the reference node at sae by its own offset, 3 to 35 mV at ss, so
+# the trip lies up to 8% below the resistance at which the nodes balance (balance_window). The search reads the
+# range's centre and then that read's estimate of the balance, and bisects the window around the balance of both
+# reads down to the resolution. A window end that no read stands behind is read last. Where the reads lie beyond the
+# window, it is widened on that side, twice as far each time up to the range's ends, and each widened end is read
+# before the bisection goes on.
+proc trip::search {reader from to} {
+    variable resolution
+    variable balance_window
+    variable most_reads
+    lassign $balance_window window_low window_high
+    set span [expr {$window_high / $window_low}]
+    set reads {}
+    set intact ""
+    set blown ""
+    set widened_low 0
+    set widened_high 0
+    set next [expr {sqrt($from * $to)}]
+    while {1} {
+        if {[llength $reads] == $most_reads} {
+            error "no trip point within a step of [expr {$resolution - 1}] after $most_reads reads from $from to $to ohm"
+        }
+        set read [{*}$reader $next]
+        lappend reads $read
+
+        # bracket from the reads
+        set rfuse [dict get $read rfuse]
+        if {[dict get $read blown]} {
+            if {$intact ne "" && $rfuse <= $intact} {
+                error "the read is inverted: $rfuse ohm reads blown and $intact ohm intact"
+            }
+            if {$rfuse <= $from} {
+                error "$rfuse ohm reads blown, so the trip point is outside the search range from $from to $to ohm"
+            }
+            if {$blown eq "" || $rfuse < $blown} {
+                set blown $rfuse
+            }
+        } else {
+            if {$blown ne "" && $rfuse >= $blown} {
+                error "the read is inverted: $rfuse ohm reads intact and $blown ohm blown"
+            }
+            if {$rfuse >= $to} {
+                error "$rfuse ohm reads intact, so the trip point is outside the search range from $from to $to ohm"
+            }
+            if {$intact eq "" || $rfuse > $intact} {
+                set intact $rfuse
+            }
+        }
+        if {$intact ne "" && $blown ne "" && $blown <= $intact * $resolution} {
+            break
+        }
+
+        # second read, at the first read's balance, on the side of the trip that the first read leaves open
+        if {[llength $reads] == 1} {
+            set balance [balance $reads $from $to]
+            set next [expr {[dict get $read blown] ? min($balance, $rfuse / 1.02) : max($balance, $rfuse * 1.02)}]
+            set next [expr {min(max($next, $from), $to)}]
+            continue
+        }
+        if {[llength $reads] == 2} {
+            set balance [balance $reads $from $to]
+        }
+
+        # window, widened where the reads lie beyond it
+        set known_low [expr {$intact eq "" ? $from : $intact}]
+        set known_high [expr {$blown eq "" ? $to : $blown}]
+        while {1} {
+            set low [expr {max($balance * $window_low / $span ** (2 ** $widened_low - 1), $from)}]
+            if {$low < $known_high} break
+            incr widened_low
+        }
+        while {1} {
+            set high [expr {min($balance * $window_high * $span ** (2 ** $widened_high - 1), $to)}]
+            if {$high > $known_low} break
+            incr widened_high
+        }
+        set lower_read [expr {$intact ne "" && $intact >= $low}]
+        set lower [expr {$lower_read ? $intact : $low}]
+        set upper_read [expr {$blown ne "" && $blown <= $high}]
+        set upper [expr {$upper_read ? $blown : $high}]
+
+        if {!$lower_read && $widened_low} {
+            set next $lower
+        } elseif {!$upper_read && $widened_high} {
+            set next $upper
+        } elseif {$upper > $lower * $resolution} {
+            set next [expr {sqrt($lower * $upper)}]
+        } elseif {!$lower_read} {
+            set next $lower
+        } else {
+            set next $upper
+        }
+    }
+    return [dict create rfuse [expr {sqrt($intact * $blown)}] last $read reads [llength $reads] \
+        intact $intact blown $blown]
+}
+
 proc trip::settings {arguments} {
     set settings [dict merge {simulator {stdbuf -oL ngspice} vdd 1.8 step 20e-12 largest {} stop 60e-9 hold 0.5e-9 log {}
-        margin_params {} margin_stop {} margin_largest {} search_params {}} $arguments]
+        margin_params {} margin_stop {} margin_largest {} search_params {} alter 1} $arguments]
     if {[dict get $settings margin_stop] eq ""} {
         dict set settings margin_stop [dict get $settings stop]
     }
@@ -205,9 +359,8 @@ proc trip::margin {channel settings} {
     variable blown_ohm
     set margin [list $channel [dict replace $settings largest [dict get $settings margin_largest]] \
         [dict get $settings margin_params]]
-    set window [list [dict get $settings margin_stop] [dict get $settings margin_stop]]
-    set intact [read_cell {*}$margin $intact_ohm {*}$window]
-    set blown [read_cell {*}$margin $blown_ohm {*}$window]
+    set intact [read_cell {*}$margin $intact_ohm [dict get $settings margin_stop]]
+    set blown [read_cell {*}$margin $blown_ohm [dict get $settings margin_stop]]
     if {[dict get $intact blown] && ![dict get $blown blown]} {
         error "the read is inverted: $intact_ohm ohm reads blown and $blown_ohm ohm reads intact"
     }
@@ -225,18 +378,16 @@ proc trip::check {deck args} {
     return -options $options $result
 }
 
+# the trip resistance, after the read margin unless the setting margin is 0
 proc trip::find {deck args} {
     variable search_low
     variable search_high
-    variable steps
-    variable cut_stop
-    set settings [settings $args]
-    set cut_stop ""
+    set settings [settings [dict merge {margin 1} $args]]
 
     set channel [open_session $deck [dict get $settings simulator] [dict get $settings log]]
     set status [catch {
-        set margin [margin $channel $settings]
-        set search [bisect [list trip::search_read $channel $settings] $search_low $search_high $steps]
+        set margin [expr {[dict get $settings margin] ? [margin $channel $settings] : {}}]
+        set search [search [list trip::search_read $channel $settings] $search_low $search_high]
         set last [dict get $search last]
         set select_ohm [expr {[dict get $last cell_ohm] - [dict get $last rfuse]}]
         set trip_ohm [expr {[dict get $search rfuse] + $select_ohm}]
@@ -245,5 +396,6 @@ proc trip::find {deck args} {
     if {$status} {
         return -options $options $message
     }
-    return [dict merge $margin [dict create trip_ohm $trip_ohm rfuse [dict get $search rfuse] select_ohm $select_ohm]]
+    return [dict merge $margin [dict create trip_ohm $trip_ohm rfuse [dict get $search rfuse] select_ohm $select_ohm \
+        search_reads [dict get $search reads]]]
 }
