@@ -33,8 +33,9 @@ if {[catch {
     # block simulations
     set static [model::block_parameters $includes $channel_schematic $vdd]
 
-    # transistor trip, by the trip bench's own search at this corner; the timing reads reuse its column deck
-    set output [model::trip_bench $root {}]
+    # transistor trip, by the trip bench's own search at this corner without its margin reads; the timing reads reuse
+    # its column deck
+    set output [model::trip_bench $root search]
     set transistor_ohm [trip::value [split $output \n] trip_ohm]
     set parameters [model::parameters $static $vdd]
     model::write_parameters model_parameters.txt $parameters \

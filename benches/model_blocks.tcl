@@ -425,6 +425,7 @@ proc model::block_parameters {includes channel_schematic vdd} {
 }
 
 # the trip bench in the project's root, which writes its column deck trip.sp into the run folder; its output
+# The search alone (mode search) makes no margin reads, and it fails where the read does not change over its range.
 proc model::trip_bench {root arguments} {
     set here [pwd]
     cd $root
@@ -433,7 +434,7 @@ proc model::trip_bench {root arguments} {
     if {$status} {
         error "the trip bench failed: $output"
     }
-    if {[trip::value [split $output \n] reads_ok] != 1} {
+    if {[lindex $arguments 0] ne "search" && [trip::value [split $output \n] reads_ok] != 1} {
         error "the trip bench's reads of 500 ohm and 5 kohm failed, so the column has no trip point to compare"
     }
     return $output
