@@ -52,7 +52,8 @@ rhalf half 0 1meg
 save v(half) v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 * at a largest step of 0.3 ns the valid latch of the timer set itself at the clock edge before the first read at ff,
 * 1.98 V, 125 C on the drawn channel, which the print step does not do
-tran 0.1n 320n 0 0.1n
+* the run ends just after the edge at 305 ns, at which the second word is taken
+tran 0.1n 310n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -4,6 +4,10 @@ column reads at 20 MHz: decoder, timer, one sense channel, 16 cells with intact 
 .include blown_bit.spice
 .include fuse_array.spice
 
+* device bypass, which moved fuse_v_max by less than 1 mV at every sign-off point; the access bench runs without it,
+* since there it moved the access time by more than 0.3 ns
+.option bypass=1
+
 * supplies and reference current
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -73,7 +77,8 @@ cdvalid dvalid 0 5f
 save v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(bl)
 save v(xcolumn.xw0b0.fuse) v(xcolumn.xw1b0.fuse) v(xcolumn.xw2b0.fuse) v(xcolumn.xw3b0.fuse) v(xcolumn.xw4b0.fuse) v(xcolumn.xw5b0.fuse) v(xcolumn.xw6b0.fuse) v(xcolumn.xw7b0.fuse) v(xcolumn.xw8b0.fuse) v(xcolumn.xw9b0.fuse) v(xcolumn.xw10b0.fuse) v(xcolumn.xw11b0.fuse) v(xcolumn.xw12b0.fuse) v(xcolumn.xw13b0.fuse) v(xcolumn.xw14b0.fuse) v(xcolumn.xw15b0.fuse)
 * the largest step stays at the print step, because at 0.2 ns the fuse-voltage peaks at the wordline edges move by up to 30 mV
-tran 0.1n 1100n 0 0.1n
+* en falls at 1032 ns, and the run ends 28 ns into power-down
+tran 0.1n 1060n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0)
