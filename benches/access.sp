@@ -51,9 +51,10 @@ rhalf half 0 1meg
 .control
 save v(half) v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 * at a largest step of 0.3 ns the valid latch of the timer set itself at the clock edge before the first read at ff,
-* 1.98 V, 125 C on the drawn channel, which the print step does not do
+* 1.98 V, 125 C on the drawn channel, which the print step does not do; at 0.2 ns every read is as at the print step
+* at the ten sign-off points, with access_ns at most 0.2 ns later
 * the run ends just after the edge at 305 ns, at which the second word is taken
-tran 0.1n 310n 0 0.1n
+tran 0.1n 310n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(clk) v(rd) v(a0) v(a1) v(a2) v(a3) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
