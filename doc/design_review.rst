@@ -39,8 +39,10 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
    * - DR4
      - The rows cause 220 to 310 CPU minutes of simulation, over the 30-minute target on 8 cores.
      - medium
-     - The trip search bisects on a logarithmic scale from 1 to 4 kohm in 8 steps in one ngspice session, and
-       fails when the read does not change across that range.
+     - The trip search runs in one ngspice session over 1 to 4 kohm. It reads the range's centre and the
+       sense-node balance that this read gives, then bisects a window below the balance of both reads to a bracket
+       of 0.5%, in 5.7 reads on average where a bisection takes 8, and each read halts once dout is taken. It fails
+       when the read does not change across that range.
      - CI log: wall time of the sign-off run and CPU time of each bench
    * - DR5
      - A 10 kohm vclamp replica resistor puts the bitline at 0.05 V, which halves every leg current.
