@@ -34,8 +34,8 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
      - read_timer gates the core's clock with en through a latch, so nothing inside fuse_core toggles in
        power-down. The sequencer clocks every flop through one sky130_fd_sc_hd__dlclkp_1, which stays open until
        data_valid has fallen and which read_en and reset open again.
-     - supply bench with the clock at 20 MHz through power-down and the sequencer as transistors on a supply of
-       its own (row powerdown_current)
+     - supply bench with the clock at 20 MHz through power-down and the sequencer as transistors in a run of its
+       own beside a stand-in core (row powerdown_current)
    * - DR4
      - The rows cause 220 to 310 CPU minutes of simulation, over the 30-minute target on 8 cores.
      - medium
@@ -146,23 +146,30 @@ time) were reviewed once more by reading the specification, the plan and the cir
        The README keeps a time ledger of each bench's run time. The CI run on commit 8177980 took 21 min 15 s
        with the extracted channel in every channel bench, before the sequencer, the model and the flow; the CI
        run on commit 884b7d2, with all of them, took 39 min 50 s, over the aim, because the sequencer's
-       transistors more than double each array and supply run. Not fixed yet.
-     - CI log (wall time of each configuration and CPU time of each bench), README section Simulation time
+       transistors more than double each array and supply run. The pattern rows now drive the core from its ports,
+       the sequencer's transistors run in the autoload rows' three points and alone in the supply bench, the trip
+       search takes 5.7 reads where it took 8, and device bypass runs where it holds every figure. The CI run on
+       commit 00966eb took 144.7 CPU minutes (GNU time's user plus system time) and 25 min 44 s on 8 cores,
+       within the 180 CPU-minute budget.
+     - CI log (GNU time's user plus system time of the whole run, wall time of each configuration and run time of
+       each bench), README section Simulation time
    * - P1
      - A sequencer that samples dout and dvalid one edge early takes the previous word.
      - high
      - The sequencer samples at the second edge after it drives the request and reads every cycle, and the model
        of the core holds dout and dvalid past the next edge as the core does.
      - sequencer bench (row sequencer_bench) with the planted fault early_sample, which samples one edge early and
-       fails it; the array bench's autoload through the sequencer's transistors (rows pattern_typical and
-       pattern_low_supply)
+       fails it; the autoload bench's autoload through the sequencer's transistors (rows autoload_typical,
+       autoload_slow and autoload_fast)
    * - P3
      - The sequencer's leakage at ff, 125 C, with the analog part's 2.24 uA, can exceed the 5 uA power-down limit.
      - medium
-     - The flow adds no port buffers. The sequencer has 25 flops, more than the dozen planned (13 of control, the
-       8 of data, and 4 for the address of a request that waits), and its transistors draw 0.21 uA at ff, 1.98 V,
-       125 C with the clock stopped (make sequencer-spice), against the 2 uA that the plan gives it.
-     - supply bench with the sequencer as transistors on a supply of its own (row powerdown_current)
+     - The flow adds no port buffers. The sequencer has 27 flops, more than the dozen planned (13 of control, the
+       8 of data, and 4 for the address of a request that waits), and 2 more release its reset. Its transistors
+       draw 0.22 uA at ff, 1.98 V, 125 C with the clock stopped (make sequencer-spice on commit 9830391), against
+       the 2 uA that the plan gives it.
+     - supply bench with the sequencer as transistors in a run of its own beside a stand-in core (row
+       powerdown_current)
 
 Beyond the specification
 ------------------------
@@ -208,7 +215,8 @@ circuit as built and its measured figures.
      - The budget is 180 CPU minutes for the whole CI run, and every part of it rests on a measured gain. The
        levers used, and the comparison of each changed deck at every point, are in the README's section
        Simulation time.
-     - CI log: GNU time's user plus system time of the whole run, printed at its end, and the README's ledger
+     - CI log: GNU time's user plus system time of the whole run, printed at its end (144.7 CPU minutes in the CI
+       run on commit 00966eb), and the README's ledger
    * - Q4
      - A blown bit drawn as a bench resistor with a copy of the select device has no bitline or wordline segment,
        so a bitline with blown bits extracts in pieces and LVS fails. Keeping the drawn strip and adding the

@@ -46,37 +46,48 @@ corner and gives the records that are too long to simulate. The reference manual
 
 ## Results
 
-Every figure below is from the CI run on commit 884b7d2 on a clean clone, `signoff run signoff/pistil_fuse.toml` and
+Every figure below is from the CI run on commit 00966eb on a clean clone, `signoff run signoff/pistil_fuse.toml` and
 `signoff run signoff/sense_channel.toml`, both of which end with SIGNOFF PASS. Every bench that holds the sense
-channel simulates its layout, extracted for capacitance; the loop bench breaks the loops at cell ports and so runs on
-the schematic leaves. The array and supply benches hold the sequencer's routed netlist as transistors. A corner named
-with a temperature is that corner's process and supply at the temperature that the row asks for.
+channel simulates the drawn channel, extracted for capacitance, with the other blocks as their schematics, so
+signoff's own table says "met on the schematic" for those rows. The loop bench breaks the loops at cell ports and so
+runs on the schematic leaves. The array bench drives the core from its ports with the sequencer's timing, and the
+autoload bench and the sequencer's part of the supply bench hold the sequencer's routed netlist as transistors. A
+corner named with a temperature is that corner's process and supply at the temperature that the row asks for.
 
-| Row | Limit | Figure, worst over corners | Status |
-|---|---|---|---|
-| pattern_typical, bits misread in the autoload through the sequencer | 0 | 0 at tt | met |
-| pattern_low_supply, the same at 1.60 V | 0 | 0 at all ten points | met |
-| fuse_voltage | 0.25 V | 0.138 V at ss, 125 C | met |
-| powerdown_current, sequencer included | 5 uA | 2.27 uA at ff (macro 1.82 uA, sequencer 0.45 uA) | met |
-| read_current | 5 mA | 1.67 mA at tt (sequencer 16 uA of it) | met |
-| copy_error | 1% | 0.353% at ff | met |
-| read_margin | 1 | 1 in all 80 samples | met |
-| trip_spread, sigma/mean | 0.0833 | 0.0713 at 125 C, 0.0654 at -40 C | met |
-| trip_spread_stretch | 0.05 | 0.0713 at 125 C | missed, stretch |
-| access_time | 40 ns | 27.1 ns at ss, -40 C | met |
-| access_time_stretch | 20 ns | 27.1 ns, missed at nine of ten points | missed, stretch |
-| fvf_stability, phase margin | 45 deg | 71.8 deg at ss | met |
-| boost_stability, phase margin | 45 deg | 66.5 deg at tt | met |
-| model_agreement | 10% | 3.58% at ff (model 1922 ohm, transistors 1994 ohm) | met |
-| sequencer_bench, failures | 0 | 0 (RTL and routed netlist, 710 checks) | met |
-| sequencer_reset, unknown outputs | 0 | 0 | met |
-| flow_violations | 0 | 0 | met |
-| slack_slow, 5% derate | 0 ns | 0.269 ns (hold) | met |
-| slack_fast, 5% derate | 0 ns | 0.342 ns (hold) | met |
-| slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | met |
-| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 45.9 ns at ff | met |
-| sense_step_overshoot (own row) | 10% | 0.14% at ss | met |
-| channel_read_margin, drawn channel alone | 1 | 1 at all ten points | met |
+| Row | Limit | Figure, worst over corners | Simulated | Status |
+|---|---|---|---|---|
+| pattern_typical, bits misread in the fixed pattern | 0 | 0 at tt | drawn channel, other blocks schematic | met |
+| pattern_low_supply, the same at 1.60 V | 0 | 0 at all ten points | drawn channel, other blocks schematic | met |
+| autoload_typical, the autoload through the sequencer (own row) | 0 | 0 at tt | the same, with the sequencer's transistors | met |
+| autoload_slow, the same (own row) | 0 | 0 at ss, 1.60 V, -40 C | the same | met |
+| autoload_fast, the same (own row) | 0 | 0 at ff, 1.60 V, 125 C | the same | met |
+| fuse_voltage | 0.25 V | 0.138 V at ss, 125 C | drawn channel, other blocks schematic | met |
+| powerdown_current, sequencer included | 5 uA | 2.28 uA at ff (macro 1.82 uA, sequencer 0.46 uA) | the same, with the sequencer's transistors | met |
+| read_current | 5 mA | 1.69 mA at tt (sequencer 16 uA of it) | the same | met |
+| copy_error | 1% | 0.353% at ff | drawn channel | met |
+| read_margin | 1 | 1 in all 80 samples | drawn channel, other blocks schematic | met |
+| trip_spread, sigma/mean | 0.0833 | 0.0630 at 125 C, 0.0629 at -40 C | drawn channel, other blocks schematic | met |
+| trip_spread_stretch | 0.05 | 0.0630 at 125 C | drawn channel, other blocks schematic | missed, stretch |
+| access_time | 40 ns | 27.4 ns at ss, -40 C | drawn channel, other blocks schematic | met |
+| access_time_stretch | 20 ns | 27.4 ns, missed at nine of ten points | drawn channel, other blocks schematic | missed, stretch |
+| fvf_stability, phase margin | 45 deg | 71.8 deg at ss | schematic leaves | met |
+| boost_stability, phase margin | 45 deg | 66.5 deg at tt | schematic leaves | met |
+| model_agreement | 10% | 3.67% at ff (model 1921 ohm, transistors 1995 ohm) | model, and drawn channel with other blocks schematic | met |
+| sequencer_bench, failures | 0 | 0 (RTL and routed netlist, 671 checks each) | Icarus, around the core model | met |
+| sequencer_reset, unknown outputs | 0 | 0 (release at four clock phases) | Icarus, RTL and routed netlist | met |
+| flow_violations | 0 | 0 | stock flow | met |
+| slack_slow, 5% derate | 0 ns | 0.115 ns (hold) | routed netlist | met |
+| slack_fast, 5% derate | 0 ns | 0.099 ns (hold) | routed netlist | met |
+| slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | drawn channel, other blocks schematic | met |
+| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 45.8 ns at ff | drawn channel beside the schematic channel | met |
+| sense_step_overshoot (own row) | 10% | 0.15% at ss | the same | met |
+| channel_read_margin, drawn channel alone | 1 | 1 at all ten points | drawn channel, other blocks schematic | met |
+
+The trip spread of this run comes from another draw of the 40 mismatch samples than the run on commit 884b7d2
+(0.0713 at 125 C and 0.0654 at -40 C). Removing the compare part's rel track changed the order of the devices in the
+channel's extraction, and the seeded draws are taken in netlist order, so every sample drew anew (per sample the
+trip moved by -20% to +22%, the means by under 2%). On the old extraction the new trip search gave each sample within
+0.37% of the bisection and the same spread (the README section Simulation time).
 
 The six planted faults are caught: halved_threshold and swapped_polarity by the trip finder's tests,
 small_compensation (boost amplifier) by boost_stability, short_trip_resistor (the trip resistor written 13.6 um long in
@@ -84,8 +95,8 @@ the schematic where the layout has 16.3 um, which moves the model's trip_resisto
 tt) by model_agreement, early_sample (the sequencer taking each word one edge early) by sequencer_bench, and
 crossed_copy_drain (layout) by the drawn channel's configuration. The stretch rows are missed and stay in
 `signoff/pending` with their figures. The sequencer's autoload at 5 MHz, as transistors with the macro, read all 16
-words right (`make autoload-5mhz` on commit 70e6d5c, 16 min on one core). The drawn channel is 80 um by 198 um
-(15,822 um2) and passes DRC and LVS.
+words right (`make autoload-5mhz` on commit 70e6d5c, before the reset synchroniser, 16 min on one core). The drawn
+channel is 80 um by 196 um (15,694 um2) and passes DRC and LVS.
 
 ## Ports of fuse_core
 
@@ -151,7 +162,8 @@ power-down and stays open until data_valid has fallen.
 
 `make all` runs the kit's stock OpenROAD flow on the sequencer for sky130hd (`flow/`, slow and fast corners, a 5%
 derate, no port buffers) and types its final netlist out as SPICE over the kit's cell netlists
-(`build/seq/autoload_seq.spice`). The array and supply benches simulate that netlist as transistors with the macro.
+(`build/seq/autoload_seq.spice`). The autoload bench simulates that netlist as transistors with the macro, and the
+supply bench simulates it alone beside a stand-in core for its share of the supply current.
 The Icarus bench around the core model, the reset test and the flow's timing are the command benches `sequencer`
 and `flow`.
 
@@ -222,16 +234,16 @@ the schematic's 133.9 um.
 ## Running it
 
 The main job is the typical autoload of the whole array through the sequencer's transistors, which prints each of the
-16 words against the pattern. It is one ngspice run at tt, 1.80 V and 27 C of about 7 minutes on one core, and it
+16 words against the pattern. It is one ngspice run at tt, 1.80 V and 27 C of about 6 minutes on one core, and it
 prints nothing until the words at its end:
 
 ```
 make read
 ```
 
-The project's own tests (the trip finder, the phase-margin and read checkers, the model bench's measurements, the
-sequencer and flow benches' parsing, the crossings page writer, the datasheet's figures and the array generator's
-check):
+The project's own tests (the trip finder, the phase-margin and read checkers, the supply bench's and the model
+bench's measurements, the sequencer and flow benches' parsing, the crossings page writer, the reference-current
+table, the datasheet's figures and the array generator's check):
 
 ```
 make test
@@ -247,7 +259,7 @@ Records outside sign-off, each run once and kept in `doc/` or `model/`:
 | Command | What it runs | Time |
 |---|---|---|
 | `make model-records` | the model bench at the five corners, then the model's trip resistance at 90 points of supply, temperature and process, and its plot | about 45 CPU min |
-| `make autoload-5mhz` | the array bench's autoload through the sequencer's transistors at a 5 MHz clock, at tt | about 30 CPU min |
+| `make autoload-5mhz` | the autoload bench's run through the sequencer's transistors at a 5 MHz clock, at tt | about 30 CPU min |
 | `make sequencer-spice` | the sequencer's transistor netlist alone: its outputs at tt, and its supply current in power-down at ff, 1.98 V, 125 C with the clock running and stopped | about 5 min |
 | `make noise` | .noise of one sense channel at its trip current, at tt and at ss at both temperature ends | about 1 min |
 | `make iref-range` | the trip search without mismatch and the access bench at tt and at ss, 1.60 V, at -40 C and 125 C, with 8 uA, 10 uA and 12 uA into iref, and the Datasheet's table of them | about 28 CPU min, two runs at a time |
@@ -268,50 +280,78 @@ is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is still open: the
 
 ## Simulation time
 
+The whole CI run has a budget of 180 CPU minutes, GNU time's user plus system time of `.ci/run`, which it prints at
+its end, so that it fits a CI machine of two cores within CI's 120 minutes. The CI run on commit 00966eb took 144.7
+CPU minutes (8534.9 s user, 149.1 s system) and 25 min 44 s of wall time on 8 cores: 23 min 32 s for the macro's
+configuration (20 min 32 s of rows and 2 min 59 s of planted faults), 38 s for the drawn channel's, and the rest to
+build the layout and run the flow and the tests. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
+of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
+
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
-its figures. Each step was chosen against a run of the same bench at the print step of 0.1 ns, at every point that
+its figures. A step was chosen against a run of the same bench at the print step of 0.1 ns, at every point that
 sign-off runs it at: the coarsest of 0.5, 0.3 and 0.2 ns was kept whose reads were all identical and whose figures
-moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. The column bench and the trip search
-keep the print step, since even at 0.2 ns the fuse-voltage peaks at the wordline edges and some trip points at 125 C
-moved by more than that. The array bench judges its reads only, which were identical at 0.3 ns at all eleven points,
-so it runs at 0.3 ns and leaves the bitline peaks to the column bench. The trip bench's two margin reads run at 0.3 ns,
-where the drawn channel's bench read alike at every point with dvalid within 0.2 ns. The access bench went back to
-the print step on the drawn channel, where 0.3 ns let the timer's valid latch set itself before the first read at ff,
-1.98 V, 125 C. Every deck runs with ngspice's KLU solver (`options = "klu"` in the configuration), which on the drawn
-channel ran a 1100 ns array run at tt in 3 min 51 s against 5 min 46 s, and the column bench in about three quarters of
-the time, with the same reads and figures.
+moved by less than 2 mV, 0.3 ns, 2% of a current or 0.5% of a trip resistance. The same tolerances hold for every
+other change to a deck's numerics (options, simulated time, device bypass). The column bench and the trip search keep
+the print step, since even at 0.2 ns the fuse-voltage peaks at the wordline edges and some trip points at 125 C moved
+by more than that. The array and autoload benches judge their reads only, which were identical at 0.3 ns at all
+eleven points, and leave the bitline peaks to the column bench. The trip bench's two margin reads run at 0.3 ns,
+where the drawn channel's bench read alike at every point with dvalid within 0.2 ns. Every deck runs with ngspice's
+KLU solver (`options = "klu"` in the configuration).
+
+### Changes for the budget
+
+Each change was compared with the sign-off run of commit 4285852 at every point at which sign-off runs that bench, by
+`signoff sim` runs of the changed bench on the commits named. Those runs were made on the channel as drawn before the
+compare part's rel track was removed, so they share the baseline's mismatch draw.
+
+| Bench | Change | Compared | Reads | Largest move of a figure |
+|---|---|---|---|---|
+| array | the core driven from its ports with the sequencer's timing, inputs 1 ns after each edge, in place of the sequencer's transistors; device bypass; ends at 1058 ns (43f394e) | 11 points | every word right, before and after | none (errors 0 at every point) |
+| autoload | the former array deck, the sequencer's autoload through its transistors, at the three points of its own rows; device bypass; ends once data_valid has fallen after autoload_done (43f394e, d0f0348) | 3 points | every word right and presented | none |
+| supply | three runs summed: the macro in power-down from its operating point (no bypass), the macro's back-to-back reads from its ports (bypass), the sequencer alone beside a stand-in core (bypass) (75472a6) | 5 corners | every read right | idd_pd_ua 1.4% (tt, 0.003 uA), idd_read_ma 0.99% (sf) |
+| trip | search from the sense-node balance with bracketing reads in place of an 8-step bisection, 5.7 reads on average; each read halted once dout is taken (c91d49d) | 80 samples | reads_ok 1 in every sample, margin reads identical | trip_ohm 0.37%; sigma over mean 0.0654 to 0.0654 at -40 C, 0.0713 to 0.0712 at 125 C |
+| model | the transistor search without the margin reads (0f47ed2) | 5 corners | | transistor trip 0.40% (ff), trip_error_pct 3.58% to 3.97% |
+| column | device bypass; ends at 1060 ns (1db50ae) | 10 points | identical | fuse_v_max 0.77 mV (ss, -40 C) |
+| access | largest step 0.2 ns in place of 0.1 ns; ends at 310 ns (1db50ae, 5dd64e5) | 10 points | identical | access_ns 0.19 ns (ss, -40 C) |
+| slowclock | device bypass; ends at 610 ns (1db50ae) | 2 points | identical | |
+
+Levers measured and not used, each for the figure that it moved too far: device bypass in the trip bench (trip_ohm by
+up to 3.3%, and by more than 0.5% in 26 of 40 samples at -40 C), in the access bench (access_ns by 0.317 ns at tt,
+-40 C) and in the macro's power-down run (0.028 uA against 0.065 uA at tt); margin reads at 0.5 ns (dvalid by up to
+0.33 ns for about a tenth of the time); and a largest step of 1 ns in the sequencer's supply run (its power-down
+current by 5%). The notes on device bypass, on the trip search from the sense-node balance and on the supply current
+from two runs give the detail.
+
+The sequencer's transistors are kept at the autoload rows' three points, where its interface with the core can
+change: the typical corner, the slowest first read after a wake (ss, 1.60 V, -40 C) and the fastest core beside the
+sequencer's lowest supply (ff, 1.60 V, 125 C). Its function does not change with the corner otherwise. On commit
+884b7d2 the same array run at tt took 203 s with the core driven from its ports, 358 s with the sequencer's
+transistors beside it held in reset, and 435 s with them driving it, so their cost is in evaluating their 1636
+devices at every step of the macro's run.
+
+### Ledger
 
 The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
-That is the wall time of each ngspice run, so it counts any wait for a core. Drawn is the CI run on commit 8177980,
-with the extracted channel in every channel bench and before the sequencer and the model. Sequencer is the CI run on
-commit 884b7d2, with the sequencer's transistors in the array and supply benches and the model, sequencer and flow
-benches added. Both ran on a clean clone with nothing else on the machine.
+That is the wall time of each single-threaded ngspice run, which equals its CPU time when no run waits for a core, as
+in a CI run on a machine with nothing else on it. Sequencer is the CI run on commit 884b7d2, and Budget the CI run on
+commit 00966eb, after the changes above, the reset synchroniser and the removal of the rel track.
 
-| Bench | Runs | Simulated time of a run | Largest step | Drawn | Sequencer |
+| Bench | Runs | Simulated time of a run | Largest step | Sequencer | Budget |
 |---|---|---|---|---|---|
-| array | 11 | 1110 ns (1010 ns before the sequencer) | 0.3 ns | 37 min | 89 min |
-| trip | 80 | two reads of 252 ns, then eight of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 64 min | 68 min |
-| supply | 5 | 1400 ns (850 ns before the sequencer) | 0.3 ns | 10 min | 48 min |
-| column | 10 | 1100 ns | 0.1 ns | 22 min | 23 min |
-| access | 10 | 320 ns | 0.1 ns | 20 min | 20 min |
-| model | 5 | block simulations, one trip search and four column reads | | | 5.8 min |
-| slowclock | 2 | 620 ns | 0.5 ns | 2.1 min | 2.1 min |
-| step | 5 | 450 ns | 0.1 ns | 49 s | 39 s |
-| loop, mirror | 10 | ac and dc | | 27 s | 28 s |
-| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | | 2 s |
-| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.5 min | 3.8 min |
+| array | 11 | 1058 ns (1110 ns with the sequencer) | 0.3 ns, bypass | 89 min | 31.6 min |
+| autoload | 3 | up to 1206 ns | 0.3 ns, bypass | in the array | 17.2 min |
+| trip | 80 | two reads of 252 ns, then 4 to 11 (5.7 on average) of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 68 min | 39.2 min |
+| supply | 5 | 101 ns and 157 ns of the macro, about 1381 ns of the sequencer alone | 0.3 ns, bypass but for the macro's power-down | 48 min | 14.8 min |
+| column | 10 | 1060 ns | 0.1 ns, bypass | 23 min | 15.6 min |
+| access | 10 | 310 ns | 0.2 ns | 20 min | 12.4 min |
+| model | 5 | block simulations, one trip search without margin reads and four column reads | | 5.8 min | 2.9 min |
+| slowclock | 2 | 610 ns | 0.5 ns, bypass | 2.1 min | 1.6 min |
+| step | 5 | 450 ns | 0.1 ns | 39 s | 45 s |
+| loop, mirror | 10 | ac and dc | | 28 s | 36 s |
+| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | 2 s | 2 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.8 min | 2.6 min |
+| total of the benches | | | | 258 min | 139.3 min |
 
-The CI run on 884b7d2 took 39 min 50 s of wall time: 37 min 28 s for the macro's configuration (32 min 48 s for its
-rows and 4 min 38 s for its planted faults, of which the model fault's five corners take most), 45 s for the drawn
-channel's, and about 1.5 min to build the layout and run the flow. Its runs add up to 258 min. That is over the
-30-minute aim. The sequencer's 1636 transistors more than double the time of each array and supply run. In `signoff
-sim` runs of the array bench at tt, 1.80 V, 27 C on the circuit of commit 2cbb279, two at a time, the run took 201 s
-without the sequencer and 435 s with its transistors, and 450 s with its routed netlist in Icarus through d_cosim in
-place of the transistors, so the array bench keeps the transistors. On the circuit of commit 884b7d2, in the same way,
-the source-driven core took 203 s alone and 358 s with the sequencer's transistors beside it, held in reset with their
-clock stopped, so the cost is in evaluating its devices at every step rather than in their switching. ngspice's device
-bypass (`.option bypass=1`) cut the run with the sequencer driving the core to 352 s and the one with it held to 284
-s. It is not used, since it changes the numerics of every bench and has not been checked against their figures. The
-largest step is not the limit: at 0.4 ns in the array bench and 0.5 ns in the supply bench the same runs were only 5%
-to 7% shorter. The planted model fault's five model runs take 4.6 min after the rows, two at a time. CI prints both
-configurations' times and the ledger for its own run.
+The runs of the benches add up to 139.3 min of the 144.7 CPU minutes. The rest is the planted faults (the model
+fault's five model runs most of it), the build (Magic and the stock flow) and the tests. CI prints both
+configurations' times, the ledger of its own run and its user and system time.

@@ -65,9 +65,11 @@ the project overview, under Ports of fuse_core and Changes from the plan.
 ## Electrical characteristics
 
 The figures are the worst over the sign-off corners below, each at both temperature ends where the row asks for it,
-and over 40 fixed-seed mismatch samples at each temperature where the row has samples. Extracted means the sense
-channel as drawn, extracted for capacitance, with every other block as its schematic and the sequencer as the
-transistors of its routed netlist. Every row that CI runs gives the figure of the CI run on commit 884b7d2.
+and over 40 fixed-seed mismatch samples at each temperature where the row has samples. Drawn channel means the
+sense channel as drawn, extracted for capacitance, with every other block as its schematic. The pattern rows drive
+the core from its ports with the sequencer's timing, and the autoload rows and the supply current hold the
+sequencer as the transistors of its routed netlist. Every row that CI runs gives the figure of the CI run on commit
+00966eb.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -79,32 +81,34 @@ transistors of its routed netlist. Every row that CI runs gives the figure of th
 
 | Parameter | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Bits misread in the 128-bit pattern, autoload through the sequencer | 0 | 0 | tt | extracted | CI, 884b7d2 |
-| Bits misread in the 128-bit pattern at 1.60 V, the same | 0 | 0 | every corner, -40 C and 125 C | extracted | CI, 884b7d2 |
-| Highest voltage across any fuse | 0.25 V | 0.138 V | ss, 125 C | extracted | CI, 884b7d2 |
-| Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.67 mA | tt | extracted | CI, 884b7d2 |
-| Power-down current, sequencer included | 5 uA | 2.27 uA (macro 1.82 uA, sequencer 0.45 uA) | ff | extracted | CI, 884b7d2 |
-| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | extracted | CI, 884b7d2 |
-| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | extracted | CI, 884b7d2 |
-| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0713, stretch missed | ss, 1.60 V, 125 C | extracted | CI, 884b7d2 |
-| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.1 ns, stretch missed | ss, -40 C | extracted | CI, 884b7d2 |
-| Clamp loop phase margin | 45 deg | 71.8 deg | ss | schematic | CI, 884b7d2 |
-| Boost loop phase margin | 45 deg | 66.5 deg | tt | schematic | CI, 884b7d2 |
-| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | extracted | CI, 884b7d2 |
-| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 45.9 ns | ff | extracted | CI, 884b7d2 |
-| Sense-node overshoot after the same step | 10% | 0.14% | ss | extracted | CI, 884b7d2 |
-| Trip resistance, model against transistors | 10% | 3.58% (model 1922 ohm, transistors 1994 ohm) | ff | model and extracted | CI, 884b7d2 |
-| Sequencer bench failures, on the RTL and on the routed netlist | 0 | 0 | | model of the core | CI, 884b7d2 |
-| Sequencer outputs unknown after reset | 0 | 0 | | RTL and routed netlist | CI, 884b7d2 |
-| Sequencer routing and antenna violations | 0 | 0 | | stock flow | CI, 884b7d2 |
-| Sequencer slack, worst of setup and hold, 5% derate | 0 ns | 0.269 ns (slow), 0.342 ns (fast) | hold | routed netlist | CI, 884b7d2 |
+| Bits misread in the 128-bit pattern | 0 | 0 | tt | drawn channel, other blocks schematic | CI, 00966eb |
+| Bits misread in the 128-bit pattern at 1.60 V | 0 | 0 | every corner, -40 C and 125 C | drawn channel, other blocks schematic | CI, 00966eb |
+| Bits misread or not presented in the autoload through the sequencer | 0 | 0 | tt; ss, 1.60 V, -40 C; ff, 1.60 V, 125 C | drawn channel, other blocks schematic, sequencer as transistors | CI, 00966eb |
+| Highest voltage across any fuse | 0.25 V | 0.138 V | ss, 125 C | drawn channel, other blocks schematic | CI, 00966eb |
+| Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.69 mA | tt | drawn channel, other blocks schematic, sequencer as transistors | CI, 00966eb |
+| Power-down current, sequencer included | 5 uA | 2.28 uA (macro 1.82 uA, sequencer 0.46 uA) | ff | drawn channel, other blocks schematic, sequencer as transistors | CI, 00966eb |
+| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | drawn channel | CI, 00966eb |
+| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | drawn channel, other blocks schematic | CI, 00966eb |
+| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0630, stretch missed | ss, 1.60 V, 125 C | drawn channel, other blocks schematic | CI, 00966eb |
+| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.4 ns, stretch missed | ss, -40 C | drawn channel, other blocks schematic | CI, 00966eb |
+| Clamp loop phase margin | 45 deg | 71.8 deg | ss | schematic | CI, 00966eb |
+| Boost loop phase margin | 45 deg | 66.5 deg | tt | schematic | CI, 00966eb |
+| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | drawn channel, other blocks schematic | CI, 00966eb |
+| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 45.8 ns | ff | drawn channel, other blocks schematic | CI, 00966eb |
+| Sense-node overshoot after the same step | 10% | 0.15% | ss | drawn channel, other blocks schematic | CI, 00966eb |
+| Trip resistance, model against transistors | 10% | 3.67% (model 1921 ohm, transistors 1995 ohm) | ff | model, and drawn channel, other blocks schematic | CI, 00966eb |
+| Sequencer bench failures, on the RTL and on the routed netlist | 0 | 0 | | model of the core | CI, 00966eb |
+| Sequencer outputs unknown after reset, released at four clock phases | 0 | 0 | | RTL and routed netlist | CI, 00966eb |
+| Sequencer routing and antenna violations | 0 | 0 | | stock flow | CI, 00966eb |
+| Sequencer slack, worst of setup and hold, 5% derate | 0 ns | 0.115 ns (slow), 0.099 ns (fast) | hold | routed netlist | CI, 00966eb |
 | Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.52 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, 1c72875 |
 
 The loop bench breaks both loops at cell ports, so its margins are taken on the schematic leaves. The step rows
-close the same loops on the drawn channel. The power-down current is the sum of two settled figures, each on its own
-supply in the same run: the macro's from its operating point with en low, which is the state that its leakage
-reaches about 1.5 us after en falls, and the sequencer's after its autoload, with its clock gate closed and the clock
-still running at 20 MHz. The sequencer's slack is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+close the same loops on the drawn channel. The power-down current is the sum of two settled figures from two runs of the
+same bench: the macro's from its operating point with en low, which is the state that its leakage reaches about
+1.5 us after en falls, and the sequencer's, its transistors alone beside a stand-in core that answers each request a
+cycle later, after its autoload, with its clock gate closed and the clock still running at 20 MHz. The read current
+is the sum of the macro's back-to-back reads of the all-intact word and the sequencer's current in the same run. The sequencer's slack is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners, one corner loaded at a time. The noise row is an estimate from .noise and is described under Noise
 below.
 
@@ -208,9 +212,8 @@ which the trip bench's samples spread:
 
 ![Trip resistance from the model](model_trip.png)
 
-The drawn sense channel, one column of the eight, 80 um by 198 um, with the legs above the compare part (`make plot`
-on commit 8177980; the layout script has not changed since except for the placement of its join table, b9fe2e8, which
-leaves the extraction the same). It passes DRC and LVS in the CI run on 884b7d2:
+The drawn sense channel, one column of the eight, 80 um by 196 um, with the legs above the compare part (`make plot`
+on commit 00966eb). It passes DRC and LVS in the CI run on 00966eb:
 
 ![Sense channel layout](sense_channel_layout.png)
 
