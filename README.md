@@ -87,7 +87,7 @@ The trip spread of this run comes from another draw of the 40 mismatch samples t
 (0.0713 at 125 C and 0.0654 at -40 C). Removing the compare part's rel track changed the order of the devices in the
 channel's extraction, and the seeded draws are taken in netlist order, so every sample drew anew (per sample the
 trip moved by -20% to +22%, the means by under 2%). On the old extraction the new trip search gave each sample within
-0.37% of the bisection and the same spread (the README section Simulation time).
+0.37% of the bisection and the same spread (section Simulation time below).
 
 The six planted faults are caught: halved_threshold and swapped_polarity by the trip finder's tests,
 small_compensation (boost amplifier) by boost_stability, short_trip_resistor (the trip resistor written 13.6 um long in

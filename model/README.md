@@ -74,22 +74,27 @@ blown_fuse_ohm and an intact one at intact_fuse_ohm. `+fuse_ohm=R` sets every ce
 ## Model bench
 
 The command bench `model` runs at each sign-off corner: the dc block deck and the timer alone, the trip bench's own
-search on the transistors (which writes its column deck), three reads on that deck for the timing and the settled
+search on the transistors without the trip bench's margin reads (which writes its column deck), three reads on that deck for the timing and the settled
 fractions and a fourth with sae held low, and a bisection of the model in Icarus over the fuse resistance from 1 to 4 kohm in 16 steps
 (`trip_probe.sv` reads word 0 once after the wake). It prints every parameter, the model's and the transistors' trip
 resistance, select device included, and trip_error_pct. The block deck uses the leaf schematics, while the trip
 search and the reads run the drawn channel.
 
-Results of the CI run on commit 884b7d2, with the time of each run from its log (single-threaded, beside the other
+Results of the CI run on commit 00966eb, with the time of each run from its log (single-threaded, beside the other
 benches of the sign-off):
 
 | Corner | Transistors (ohm) | Model (ohm) | trip_error_pct | Run time |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 2175.6 | 2142.3 | 1.53 | 65 s |
-| ss, 1.60 V, -40 C | 2176.7 | 2195.1 | 0.85 | 75 s |
-| ff, 1.98 V, 125 C | 1993.8 | 1922.4 | 3.58 | 69 s |
-| sf, 1.60 V, 125 C | 2410.4 | 2394.8 | 0.65 | 69 s |
-| fs, 1.60 V, -40 C | 1976.8 | 2032.1 | 2.80 | 67 s |
+| tt, 1.80 V, 27 C | 2168.3 | 2140.1 | 1.30 | 33 s |
+| ss, 1.60 V, -40 C | 2131.2 | 2194.4 | 2.97 | 36 s |
+| ff, 1.98 V, 125 C | 1994.5 | 1921.3 | 3.67 | 34 s |
+| sf, 1.60 V, 125 C | 2405.1 | 2387.5 | 0.73 | 34 s |
+| fs, 1.60 V, -40 C | 1979.1 | 2031.7 | 2.66 | 35 s |
+
+Against the CI run on commit 884b7d2 the transistors' trip resistance moved by 2.1% at ss and by under 0.5% at the
+other corners. The search without margin reads gave each corner within 0.4% of the old search on the old layout
+(`signoff sim` of the model bench on commit 0f47ed2), so the move at ss comes with the layout, whose compare part no
+longer carries the rel track, and with it the strobed read at ss, 1.60 V, -40 C.
 
 With the nodes taken at sae instead of at the decision, and against the dc levels of the block simulation, the same
 bench missed by 10.8% at sf and reached 3.8% at ff (`signoff sim` of each corner on a working tree after commit
