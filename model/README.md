@@ -94,7 +94,7 @@ benches of the sign-off):
 Against the CI run on commit 884b7d2 the transistors' trip resistance moved by 2.1% at ss and by under 0.5% at the
 other corners. The search without margin reads gave each corner within 0.4% of the old search on the old layout
 (`signoff sim` of the model bench on commit 0f47ed2), so the move at ss comes with the layout, whose compare part no
-longer carries the rel track, and with it the strobed read at ss, 1.60 V, -40 C.
+longer carries the rel track.
 
 With the nodes taken at sae instead of at the decision, and against the dc levels of the block simulation, the same
 bench missed by 10.8% at sf and reached 3.8% at ff (`signoff sim` of each corner on a working tree after commit
