@@ -2,6 +2,8 @@
 # routing and antenna violations of the sequencer after the stock flow, and its worst slack at the slow and the
 # fast corner, timed here with one corner loaded at a time
 
+source [file join [file dirname [file normalize [info script]]] named_figures.tcl]
+
 namespace eval flow {
     variable run build/flow
     variable results build/flow/results/sky130hd/autoload_seq/base
@@ -48,24 +50,7 @@ proc flow::report_entries {text} {
 
 # figures printed by the timing script as "name = value", each exactly once
 proc flow::figures {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![string is double -strict $value]} {
-            error "garbled figure '$line'"
-        }
-        if {[dict exists $found $name]} {
-            error "$name printed twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "the timing run printed no $name"
-        }
-    }
-    return $found
+    ::figures::named $text $names {^(\w+) = (.*)$} ::figures::real "the timing run printed no %s"
 }
 
 # the worse of setup and hold

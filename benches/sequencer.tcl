@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # the sequencer's Icarus benches around the core model, and its reset test, on the RTL and on the flow's netlist
 
+source [file join [file dirname [file normalize [info script]]] named_figures.tcl]
+
 namespace eval sequencer {
     variable model model/fuse_core_model.sv
     variable netlist build/flow/results/sky130hd/autoload_seq/base/6_final.v
@@ -9,24 +11,7 @@ namespace eval sequencer {
 
 # whole-number figures of a bench's output as a dict; each name must be printed exactly once
 proc sequencer::figures {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![string is integer -strict $value] || $value < 0} {
-            error "garbled figure '$line'"
-        }
-        if {[dict exists $found $name]} {
-            error "$name printed twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no $name line in the bench's output"
-        }
-    }
-    return $found
+    ::figures::named $text $names {^\s*(\w+)\s*=\s*(.*?)\s*$} ::figures::count "no %s line in the bench's output"
 }
 
 # failures and reset unknowns of one view, from the two benches' outputs; the reset test's own checks of the

@@ -2,6 +2,8 @@
 # rewrites the reference-current table of the datasheet from a signoff sim run of records/iref_range.toml
 # usage: iref_table.tcl RUN DATASHEET LIMITS COMMIT
 
+source [file join [file dirname [file normalize [info script]]] .. benches named_figures.tcl]
+
 namespace eval iref {
     variable header "| Reference current | Corner | Temperature | Trip resistance | 500 ohm and 5 kohm reads | Access time | Run |"
     variable processes {tt ss}
@@ -32,24 +34,7 @@ proc iref::spice_number {text} {
 
 # "name = number" figures of a log, each of the names exactly once
 proc iref::figures {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "garbled figure '$line'"
-        }
-        if {[dict exists $found $name]} {
-            error "$name printed twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no $name in the log"
-        }
-    }
-    return $found
+    ::figures::named $text $names {^\s*(\w+)\s*=\s*(\S+)\s*$} ::figures::finite "no %s in the log"
 }
 
 # reference current of a run: the trip deck writes it on its current source, and the access deck takes the last

@@ -3,6 +3,8 @@
 # power-down at ff, 1.98 V, 125 C
 # usage: sequencer_spice.tcl NETLIST WORK_FOLDER
 
+source [file join [file dirname [file normalize [info script]]] .. benches named_figures.tcl]
+
 namespace eval seqspice {
     variable period 50e-9
     # clk rises at 5 ns and every period after, rst_n is released at 115 ns and leaves the reset synchroniser at the
@@ -71,24 +73,7 @@ proc seqspice::deck {title corner vdd temp netlist clock_cycles dvalid_cycles st
 
 # "name = value" lines of an ngspice log as a dict; every name once, every value a number
 proc seqspice::measures {log names} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {![regexp {^([^\s=]+)\s*=\s*(\S+)} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![string is double -strict $value]} {
-            error "garbled measure '$line'"
-        }
-        if {[dict exists $found $name]} {
-            error "$name measured twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no measure $name in the log"
-        }
-    }
-    return $found
+    ::figures::named $log $names {^([^\s=]+)\s*=\s*(\S+)} ::figures::real "no measure %s in the log"
 }
 
 # logic level of a node voltage; a node between 20% and 80% of the supply is an error
