@@ -284,7 +284,10 @@ The whole CI run has a budget of 180 CPU minutes, GNU time's user plus system ti
 its end, so that it fits a CI machine of two cores within CI's 120 minutes. The CI run on commit 00966eb took 144.7
 CPU minutes (8534.9 s user, 149.1 s system) and 25 min 44 s of wall time on 8 cores: 23 min 32 s for the macro's
 configuration (20 min 32 s of rows and 2 min 59 s of planted faults), 38 s for the drawn channel's, and the rest to
-build the layout and run the flow and the tests. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
+build the layout and run the flow and the tests. A second CI run, on commit ffd5977 (which changes only how four
+scripts read their figures), gave every figure of the first to the last digit and took 162.6 CPU minutes (9590.0 s
+user, 165.4 s system) and 28 min 59 s. Its long benches ran 5% to 16% slower than in the first run, and its short
+ones up to 44%, on the same machine with nothing else on it, so the budget is judged on the larger figure. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
 of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
 
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
