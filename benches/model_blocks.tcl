@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] trip_finder.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_batch.tcl]
 
 namespace eval model {
     # both legs are simulated at the nominal trip resistor, near the trip current
@@ -175,23 +176,7 @@ print timeout_ns valid_max
 
 # ngspice in batch mode; its printed lines, or an error for any failure it reports
 proc model::batch {deck log} {
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
-    if {![file readable $log]} {
-        error "ngspice left no log for $deck: $message"
-    }
-    set stream [open $log]
-    set lines [split [read $stream] \n]
-    close $stream
-    set pattern {(?i)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|singular matrix|no such command|unable to open|could not find|measure.*failed|failed.*measure}
-    foreach line $lines {
-        if {[regexp $pattern $line]} {
-            error "ngspice failed on $deck: [string trim $line]"
-        }
-    }
-    if {$status} {
-        error "ngspice failed on $deck: $message"
-    }
-    return $lines
+    split [::spice::batch $deck $log] \n
 }
 
 proc model::values {lines names} {

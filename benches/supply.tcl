@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts sequencer_spice.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_batch.tcl]
 
 namespace eval supply {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -224,27 +225,6 @@ meas tran autoload_done_pd min v(autoload_done) from=$&pd_from to=$&pd_to
 } [include_lines $includes]
 }
 
-# ngspice in batch mode in the current folder; its printed lines, or an error for any failure that it reports
-proc supply::batch {deck log} {
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
-    if {![file readable $log]} {
-        error "ngspice left no log for $deck: $message"
-    }
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    set pattern {(?i)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|singular matrix|no such command|unable to open|could not find|measure.*failed|failed.*measure}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            error "ngspice failed on $deck: [string trim $line]"
-        }
-    }
-    if {$status} {
-        error "ngspice failed on $deck: $message"
-    }
-    return $text
-}
-
 # power-down window of the sequencer: en, rd, data_valid and read_error low and autoload_done high throughout
 proc supply::power_down_state {figures vdd} {
     foreach node {en rd data_valid read_error} {
@@ -327,10 +307,10 @@ proc supply::main {} {
         close $stream
     }
 
-    set macro [seqspice::measures [batch power_down.sp power_down.log] {idd_pd_macro iref_pd_v}]
-    dict set macro idd_read_macro [dict get [seqspice::measures [batch read.sp read.log] idd_read_macro] idd_read_macro]
+    set macro [seqspice::measures [::spice::batch power_down.sp power_down.log] {idd_pd_macro iref_pd_v}]
+    dict set macro idd_read_macro [dict get [seqspice::measures [::spice::batch read.sp read.log] idd_read_macro] idd_read_macro]
     set macro_reads [check_reads macro_reads.txt $vdd {}]
-    set sequencer [seqspice::measures [batch sequencer.sp sequencer.log] $sequencer_names]
+    set sequencer [seqspice::measures [::spice::batch sequencer.sp sequencer.log] $sequencer_names]
     set sequencer_reads [check_reads sequencer_reads.txt $vdd -all]
     power_down_state $sequencer $vdd
 
