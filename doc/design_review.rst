@@ -150,8 +150,8 @@ time) were reviewed once more by reading the specification, the plan and the cir
        the sequencer's transistors run in the autoload rows' three points and alone in the supply bench, the trip
        search takes 5.7 reads where it took 8, and device bypass runs where it holds every figure. The CI run on
        commit 00966eb took 144.7 CPU minutes (GNU time's user plus system time) and 25 min 44 s on 8 cores, and
-       a second one on ffd5977, with the same figures, 162.6 CPU minutes and 28 min 59 s, both within the 180
-       CPU-minute budget.
+       a second and a third one on ffd5977 and d832eb9, with the same figures, 162.6 CPU minutes in 28 min 59 s
+       and 135.9 CPU minutes in 24 min 33 s, all within the 180 CPU-minute budget.
      - CI log (GNU time's user plus system time of the whole run, wall time of each configuration and run time of
        each bench), README section Simulation time
    * - P1
@@ -216,8 +216,8 @@ circuit as built and its measured figures.
      - The budget is 180 CPU minutes for the whole CI run, and every part of it rests on a measured gain. The
        levers used, and the comparison of each changed deck at every point, are in the README's section
        Simulation time.
-     - CI log: GNU time's user plus system time of the whole run, printed at its end (144.7 and 162.6 CPU minutes in
-       the CI runs on commits 00966eb and ffd5977), and the README's ledger
+     - CI log: GNU time's user plus system time of the whole run, printed at its end (144.7, 162.6 and 135.9 CPU
+       minutes in the CI runs on commits 00966eb, ffd5977 and d832eb9), and the README's ledger
    * - Q4
      - A blown bit drawn as a bench resistor with a copy of the select device has no bitline or wordline segment,
        so a bitline with blown bits extracts in pieces and LVS fails. Keeping the drawn strip and adding the

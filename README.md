@@ -287,7 +287,9 @@ configuration (20 min 32 s of rows and 2 min 59 s of planted faults), 38 s for t
 build the layout and run the flow and the tests. A second CI run, on commit ffd5977 (which changes only how four
 scripts read their figures), gave every figure of the first to the last digit and took 162.6 CPU minutes (9590.0 s
 user, 165.4 s system) and 28 min 59 s. Its long benches ran 5% to 16% slower than in the first run, and its short
-ones up to 44%, on the same machine with nothing else on it, so the budget is judged on the larger figure. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
+ones up to 44%, on the same machine with nothing else on it, so the budget is judged on the larger figure. A third
+CI run, on commit d832eb9 (which runs the supply and model benches' batch ngspice calls through one procedure), gave
+every figure of the first again and took 135.9 CPU minutes (8007.0 s user, 147.6 s system) and 24 min 33 s. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
 of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
 
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
