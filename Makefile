@@ -69,17 +69,19 @@ read: all
 	$(SIGNOFF) sim $(CONFIG) autoload --corner tt --at vdd=1.8 --at temp=27
 	@cat build/signoff/pistil_fuse.sim.autoload/spec/autoload/*/post.log
 
-# each block's shortest bench at the crossings of the specification's ranges, outside sign-off
+# each block's shortest bench at the crossings of the specification's ranges, and the trip search with mismatch at
+# the passive crossings, outside sign-off; the trip row of the configuration picks its crossings and samples
 CROSSINGS = crossings/pistil_fuse.toml
-CROSSING_CORNERS = ss_cold_1v60,ss_cold_1v98,ff_hot_1v60,ff_rchigh_cold,ff_rchigh_hot,ss_rclow_cold,ss_rclow_hot
-CROSSING_RUN = $(SIGNOFF) sim $(CROSSINGS) mirror loop margin access --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+CROSSING_RUN = $(SIGNOFF) sim $(CROSSINGS) mirror loop margin access trip -j $(JOBS) --out build/crossings
 JOBS ?= 4
+# the commit is taken before the recipe, which ends by rewriting doc/crossings.md
+CROSSING_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
 
-crossings: netlists
-	@echo "crossings: 4 benches at 7 crossings, about 15 CPU min in all"
-	$(CROSSING_RUN)
+crossings: netlists layout
+	@echo "crossings: 4 benches at 7 crossings and 40 trip samples at 3, about 100 CPU min in all"
+	OMP_NUM_THREADS=1 $(CROSSING_RUN) || echo "crossings: signoff sim exited with $$?, so the page lists the runs that gave no figure"
 	$(TCLSH) scripts/crossings.tcl build/crossings $(CROSSINGS) signoff/pistil_fuse.limits.toml doc/crossings.md \
-		"$(CROSSING_RUN)" "$$(git describe --always --dirty)"
+		"$(CROSSING_RUN)" "$(CROSSING_COMMIT)"
 
 # datasheet curves from a sign-off run folder; every caption names the run by the commit it was made on
 .PHONY: datasheet-plots
