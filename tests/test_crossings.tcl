@@ -35,6 +35,14 @@ cap = "low"
 
 [[bench]]
 name = "mirror"
+
+[[spec]]
+name = "trip_samples"
+figure = "trip.trip_ohm"
+statistic = "sigma/mean"
+corners = ["slow_cold", "fast_hot"]
+samples = 40
+stretch = true
 }
 
 set limits {
@@ -56,6 +64,21 @@ name = "read_margin"
 figure = "trip.reads_ok"
 min = 1
 samples = 40
+
+[[spec]]
+name = "trip_spread"
+figure = "trip.trip_ohm"
+statistic = "sigma/mean"
+max = 0.0833
+samples = 40
+
+[[spec]]
+name = "trip_spread_stretch"
+figure = "trip.trip_ohm"
+statistic = "sigma/mean"
+max = 0.05
+samples = 40
+stretch = true
 
 [[spec]]
 name = "fvf_stability"
@@ -99,6 +122,10 @@ proc runs {case corner values {drop {}}} {
         margin {command.log {reads_ok}}
         access {run.log {access_ns} post.log {reads errors}}
     }
+    if {![file isdirectory [file join $folder $case spec trip ${corner}_sample_1]]} {
+        global recorded
+        trips $case $corner $recorded
+    }
     foreach {bench files} $logs {
         foreach {log names} $files {
             set text "Circuit: * run\n"
@@ -110,6 +137,47 @@ proc runs {case corner values {drop {}}} {
             write [file join $folder $case spec $bench $corner $log] $text
         }
     }
+}
+
+# the recorded trip_ohm of 40 samples
+set recorded {}
+set stream [open [file join $root tests cases trip_samples.txt]]
+foreach entry [split [read $stream] \n] {
+    if {[regexp {^\s*(\d+)\s+(\S+)\s*$} $entry -> sample value]} {
+        lappend recorded $value
+    }
+}
+close $stream
+
+# one crossing's trip samples: value and reads_ok per sample, with some logs replaced whole; the drawn channel unless
+# a schematic one is asked for
+proc trips {case corner values {logs {}} {channel drawn}} {
+    global folder
+    set cells [dict get {
+        drawn ".subckt sense_channel bl sae vdd vss\nX0 snr garef cdref vdd sky130_fd_pr__pfet_01v8_lvt w=6.75 l=2\nC0 snr vss 1.2f\n.ends\n"
+        schematic ".subckt sense_channel bl sae vdd vss\nxclampfuse bl gafuse vdd vss fvf_clamp\n.ends\nC9 bl vss 1f\n"
+    } $channel]
+    set sample 0
+    foreach value $values {
+        incr sample
+        set path [file join $folder $case spec trip ${corner}_sample_$sample]
+        write [file join $path cells.spice] ".subckt fuse_bit bl wl vss\n.ends\n$cells"
+        if {[dict exists $logs $sample]} {
+            write [file join $path command.log] [dict get $logs $sample]
+        } else {
+            write [file join $path command.log] "500 ohm read 0.000 V, 5000 ohm read 1.601 V\nreads_ok = 1\ntrip at 2308.2 ohm of fuse\ntrip_ohm = $value\n"
+        }
+    }
+}
+
+proc scaled {values factor} {
+    lmap value $values {expr {$value * $factor}}
+}
+
+# the same mean, the deviations doubled
+proc widened {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    lmap value $values {expr {$mean + 2 * ($value - $mean)}}
 }
 
 proc page {case} {
@@ -194,6 +262,94 @@ lassign [page failed] status text
 check crossings_failed_shown [string match "| slow_cold | none |*no access_ns*" [line $text access slow_cold]]
 check crossings_failed_listed [string match "*- access at slow_cold: access_ns has no value*" $text]
 
+# the trip spread of the recorded samples, and the mean with it, at both crossings
+lassign [page clean] status text
+check crossings_trip_recorded [string match "| slow_cold | 40 | 40 | 2157.6 | 0.0629 | 40 | stretch missed trip_spread_stretch (at most 0.05) |" [line $text trip slow_cold]]
+check crossings_trip_stretch_summary [string match "*The stretch row trip_spread_stretch is missed at slow_cold, fast_hot.*" $text]
+check crossings_trip_limits_named [string match "*judged against trip_spread at most 0.0833 and trip_spread_stretch at most 0.05.*" $text]
+trips scaled slow_cold $recorded
+trips scaled fast_hot [scaled $recorded 1.2]
+runs scaled slow_cold {}
+runs scaled fast_hot {}
+lassign [page scaled] status text
+check crossings_trip_scaled_mean [string match "| fast_hot | 40 | 40 | 2589.1 | 0.0629 | 40 |*" [line $text trip fast_hot]]
+
+# a spread over the limit at the first crossing, then at the second
+foreach {case wide narrow} {wide_first slow_cold fast_hot wide_second fast_hot slow_cold} {
+    trips $case $wide [widened $recorded]
+    trips $case $narrow $recorded
+    runs $case slow_cold {}
+    runs $case fast_hot {}
+    lassign [page $case] status text
+    check crossings_${case}_runs [expr {$status == 0}]
+    check crossings_${case}_missed [string match "| $wide | 40 | 40 | 2157.6 | 0.1259 | 40 | missed trip_spread (at most 0.0833), stretch missed*" [line $text trip $wide]]
+    check crossings_${case}_other [string match "| $narrow | 40 | 40 | 2157.6 | 0.0629 | 40 | stretch missed*" [line $text trip $narrow]]
+    check crossings_${case}_listed [string match "*- trip at $wide: trip_spread missed, sigma over mean = 0.1259 (at most 0.0833)*" $text]
+    check crossings_${case}_other_not_listed [expr {![string match "*- trip at $narrow:*" $text]}]
+}
+
+# a search read without dvalid, an empty log and a run that failed otherwise: listed by number with what the log
+# says, left out of the spread, and a miss
+set said "trip: no value of valid_s at 2138.6570986941806 ohm: dvalid never rose after a rise of sae within 50e-9 s"
+trips missing fast_hot $recorded [dict create 7 "$said\n" 12 "" 31 "500 ohm read 0.000 V\ntimed out after 20 min\n"]
+runs missing slow_cold {}
+runs missing fast_hot {}
+lassign [page missing] status text
+check crossings_trip_missing_runs [expr {$status == 0}]
+check crossings_trip_missing_row [string match "| fast_hot | 40 | 37 | * | * | 37 | *3 without a figure |" [line $text trip fast_hot]]
+check crossings_trip_missing_listed [string match "*Samples without a figure at fast_hot:\n\n- sample 7: `$said`\n- sample 12: `an empty log`\n- sample 31: `timed out after 20 min`\n*" $text]
+check crossings_trip_missing_summary [string match "*- trip at fast_hot: 3 of 40 samples have no figure*" $text]
+check crossings_trip_missing_not_met [expr {![string match "*is met at every crossing*" $text]}]
+check crossings_trip_other_complete [string match "| slow_cold | 40 | 40 |*" [line $text trip slow_cold]]
+trips one_missing slow_cold $recorded [dict create 7 "$said\n"]
+runs one_missing slow_cold {}
+runs one_missing fast_hot {}
+lassign [page one_missing] status text
+check crossings_trip_without_one [string match "| slow_cold | 40 | 39 | 2162.4 | 0.0619 | 39 |*" [line $text trip slow_cold]]
+
+# a margin read wrong in one sample
+trips margin_wrong slow_cold $recorded [dict create 3 "reads_ok = 0\ntrip_ohm = 2074.08\n"]
+runs margin_wrong slow_cold {}
+runs margin_wrong fast_hot {}
+lassign [page margin_wrong] status text
+check crossings_trip_margin_wrong [string match "| slow_cold | 40 | 40 | 2157.6 | 0.0629 | 39 | *missed read_margin in 1 samples |" [line $text trip slow_cold]]
+check crossings_trip_margin_listed [string match "*- trip at slow_cold: read_margin missed in 1 samples*" $text]
+
+# garbled or missing trip input fails
+foreach {case log says} {
+    garbled_value "reads_ok = 1\ntrip_ohm = 2.1e3x\n" "*gives trip_ohm as '2.1e3x'*"
+    negative_value "reads_ok = 1\ntrip_ohm = -2100\n" "*gives trip_ohm as '-2100'*"
+    twice "reads_ok = 1\ntrip_ohm = 2100\ntrip_ohm = 2200\n" "*gives trip_ohm twice*"
+    no_reads "trip_ohm = 2100\n" "*without reads_ok*"
+    figure_and_failure "reads_ok = 1\ntrip_ohm = 2100\n@said\n" "*gives trip_ohm and also says*"
+} {
+    trips $case fast_hot $recorded [dict create 5 [string map [list @said $said] $log]]
+    runs $case slow_cold {}
+    runs $case fast_hot {}
+    lassign [page $case] status text
+    check crossings_trip_${case}_fails [expr {$status == 1 && [string match $says $text]}]
+}
+runs trip_no_log slow_cold {}
+runs trip_no_log fast_hot {}
+file delete [file join $folder trip_no_log spec trip fast_hot_sample_40 command.log]
+lassign [page trip_no_log] status text
+check crossings_trip_no_log_fails [expr {$status == 1 && [string match "*no command.log in*fast_hot_sample_40*" $text]}]
+runs trip_no_sample slow_cold {}
+runs trip_no_sample fast_hot {}
+file delete -force [file join $folder trip_no_sample spec trip slow_cold_sample_17]
+lassign [page trip_no_sample] status text
+check crossings_trip_no_sample_fails [expr {$status == 1 && [string match "*no run of sample 17 of bench trip at slow_cold*" $text]}]
+trips schematic fast_hot $recorded {} schematic
+runs schematic slow_cold {}
+runs schematic fast_hot {}
+lassign [page schematic] status text
+check crossings_trip_schematic_fails [expr {$status == 1 && [string match "*not the drawn channel*" $text]}]
+runs no_netlist slow_cold {}
+runs no_netlist fast_hot {}
+file delete [file join $folder no_netlist spec trip slow_cold_sample_1 cells.spice]
+lassign [page no_netlist] status text
+check crossings_trip_no_netlist_fails [expr {$status == 1 && [string match "*no cells.spice*" $text]}]
+
 # missing and garbled input fails
 runs missing_run slow_cold {}
 lassign [page missing_run] status text
@@ -207,6 +363,13 @@ runs no_log fast_hot {}
 file delete [file join $folder no_log spec margin fast_hot command.log]
 lassign [page no_log] status text
 check crossings_no_log_fails [expr {$status == 1 && [string match "*no log*" $text]}]
+write [file join $folder config.toml] [string map {"samples = 40\nstretch" "stretch"} $config]
+lassign [page clean] status text
+check crossings_no_trip_row_fails [expr {$status == 1 && [string match "*exactly one trip.trip_ohm row with samples*" $text]}]
+write [file join $folder config.toml] [string map {"\"fast_hot\"\]" "\"fast_hot\", \"nowhere\"\]"} $config]
+lassign [page clean] status text
+check crossings_trip_unknown_crossing_fails [expr {$status == 1 && [string match "*names nowhere, which is no corner*" $text]}]
+write [file join $folder config.toml] $config
 file rename [file join $folder limits.toml] [file join $folder limits.hidden]
 lassign [page clean] status text
 check crossings_no_limits_fails [expr {$status == 1 && [string match "*cannot read*" $text]}]
