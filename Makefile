@@ -78,7 +78,7 @@ JOBS ?= 4
 CROSSING_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
 
 crossings: netlists layout
-	@echo "crossings: 4 benches at 7 crossings and 40 trip samples at 3, about 100 CPU min in all"
+	@echo "crossings: 4 benches at 7 crossings and 40 trip samples at 3, about 70 CPU min in all"
 	OMP_NUM_THREADS=1 $(CROSSING_RUN) || echo "crossings: signoff sim exited with $$?, so the page lists the runs that gave no figure"
 	$(TCLSH) scripts/crossings.tcl build/crossings $(CROSSINGS) signoff/pistil_fuse.limits.toml doc/crossings.md \
 		"$(CROSSING_RUN)" "$(CROSSING_COMMIT)"
