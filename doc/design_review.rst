@@ -207,8 +207,9 @@ circuit as built and its measured figures.
        trip without mismatch within 2% of the DC trip point of the same circuit. Every read of any resistance must
        end with dvalid, and the latch must decide within 3 ns of sae at 1 mV.
      - to be written with the new sense timing: rows sense_settled, trip_settled and latch_decision at every
-       corner and both temperature ends, and the trip search with 40 samples at the crossings of the passives
-       (make crossings). Today the trip bench already fails a sample on any search read without dvalid
+       corner and both temperature ends. The trip search with 40 samples at the crossings of the passives runs
+       in make crossings, which lists every sample without a figure as a miss. On commit b05c7e0 it gave 7 such
+       samples at ss with low passives, 1.60 V, 125 C, and a spread of 0.0860 at -40 C (the Crossings document)
    * - Q3
      - The sign-off time targets did not add up. With the levers measured before (device bypass, a larger step)
        the run still came to about 205 CPU minutes against the budget.
