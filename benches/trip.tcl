@@ -1,155 +1,22 @@
 set root [pwd]
-source [file join $root benches trip_finder.tcl]
+source [file join $root benches column_deck.tcl]
 
 proc fail {text} {
     puts stderr "trip: $text"
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set, so the bench has no models or cells to simulate"
-    }
+if {[catch {column::environment} setup]} {
+    fail $setup
 }
-set vdd $env(SIGNOFF_VDD)
-
-# reference current, 10 uA unless the corner's params give iref in A
-set iref 10u
-if {[info exists env(SIGNOFF_IREF)]} {
-    set iref $env(SIGNOFF_IREF)
-    if {![string is double -strict $iref] || $iref <= 0} {
-        fail "SIGNOFF_IREF is '$iref', not a current in A"
-    }
-}
-
-# the blocks beside the channel come from the sign-off netlist where it lists them, and otherwise from their schematics
-set stream [open $env(SIGNOFF_NETLIST)]
-set netlist [read $stream]
-close $stream
-set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-foreach cell {bias_gen read_timer row_decoder wl_driver fuse_bit ref_branch supply_switch sense_channel} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-        set path [file join $root cells $cell.spice]
-        lappend includes $path
-        set stream [open $path]
-        append netlist \n [read $stream]
-        close $stream
-    }
-}
-
-# ngspice ignores an initial condition on a node that does not exist
-foreach node {run valid} {
-    if {![regexp -nocase -line "^x\\S*(\\s+\\S+)*\\s+${node}(\\s|\$)" $netlist]} {
-        fail "read_timer has no node $node, so the deck cannot start the timer idle"
-    }
-}
-cd $env(SIGNOFF_DIR)
-
-set deck [format {* trip resistance, one column and one cell under a resistance search
-%s
-.param rfuse=2000 wake=0
-
-* start idle, as after a wake; the operating points of the timer's read flop and valid latch are otherwise either
-* state, a nodeset does not hold them after a reset, a read left running at the first clock edge swallows that edge,
-* and a valid latch that resolves at the edge gives a dvalid rise with no read behind it
-.ic v(xtimer.run)=0 v(xtimer.valid)=0
-
-* supplies and reference current
-vdd vdd 0 {vdd}
-vss vss 0 0
-vbias vbias 0 3.3
-iiref vbias iref %s
-
-* controls through a source impedance; with wake=0 en and rd are high from the operating point and the read starts
-* at the 2 ns edge, and with wake=1 the macro starts powered down, en rises at 2 ns and the read starts at the
-* fifth edge, t_wake later
-vclk clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n 24.5n 50n)
-ven en_src 0 pwl(0 {vdd*(1-wake)} 1.5n {vdd*(1-wake)} 2n {vdd})
-vrd rd_src 0 pwl(0 {vdd*(1-wake)} 160n {vdd*(1-wake)} 160.5n {vdd})
-rclk clk_src clk 100
-ren en_src en 100
-rrd rd_src rd 100
-ra0 a0 vss 100
-ra1 a1 vss 100
-ra2 a2 vss 100
-ra3 a3 vss 100
-
-* bias, timing and decode; the other seven done inputs follow this column
-xbias iref en vclamp vcasp vlim pbias nbias vdd vss bias_gen
-xtimer clk en rd done done done done done done done done nbias ck wlen rel kick track sae dvalid vdd vss read_timer
-xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
-xwl0 wlb0 wl0 vdd vss wl_driver
-xwr wrb wr vdd vss wl_driver
-
-* column under test
-xswitch en vddmf vddmr vdd vss supply_switch
-xchannel bl wr rel kick track sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vss vdd vss sense_channel
-
-* cell under test, a bench resistor in place of the strip and the select device of fuse_bit
-vcell bl cell 0
-rfuse cell fuse {rfuse}
-xselect fuse wl0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-
-* bitline wire and the 15 unselected cells of the column
-cwire_bl bl vss 0.15p
-xoff1 bl vss vss fuse_bit
-xoff2 bl vss vss fuse_bit
-xoff3 bl vss vss fuse_bit
-xoff4 bl vss vss fuse_bit
-xoff5 bl vss vss fuse_bit
-xoff6 bl vss vss fuse_bit
-xoff7 bl vss vss fuse_bit
-xoff8 bl vss vss fuse_bit
-xoff9 bl vss vss fuse_bit
-xoff10 bl vss vss fuse_bit
-xoff11 bl vss vss fuse_bit
-xoff12 bl vss vss fuse_bit
-xoff13 bl vss vss fuse_bit
-xoff14 bl vss vss fuse_bit
-xoff15 bl vss vss fuse_bit
-
-* the seven other cells of the row on wl0, and the seven other replicas on wr
-cwire_wl wl0 vss 60f
-xrow1 vss wl0 vss fuse_bit
-xrow2 vss wl0 vss fuse_bit
-xrow3 vss wl0 vss fuse_bit
-xrow4 vss wl0 vss fuse_bit
-xrow5 vss wl0 vss fuse_bit
-xrow6 vss wl0 vss fuse_bit
-xrow7 vss wl0 vss fuse_bit
-cwire_wr wr vss 60f
-xrefload1 vss wr vss ref_branch
-xrefload2 vss wr vss ref_branch
-xrefload3 vss wr vss ref_branch
-xrefload4 vss wr vss ref_branch
-xrefload5 vss wr vss ref_branch
-xrefload6 vss wr vss ref_branch
-xrefload7 vss wr vss ref_branch
-
-* wires of the timing lines, and the sequencer inputs
-cwire_rel rel vss 50f
-cwire_kick kick vss 50f
-cwire_track track vss 50f
-cwire_sae sae vss 50f
-cdout dout vss 5f
-cdvalid dvalid vss 5f
-
-.save v(bl) v(sae) v(dvalid) v(dout) v(snf) v(snr) i(vcell)
-.end
-} [join [lmap path $includes {string cat ".include \"$path\""}] \n] $iref]
-
+set vdd [dict get $setup vdd]
+cd [dict get $setup folder]
 set stream [open trip.sp w]
-puts -nonewline $stream $deck
+puts -nonewline $stream [column::deck [dict get $setup includes] [dict get $setup iref]]
 close $stream
 file delete -force trip_session.log
 
-# The 500 ohm and 5 kohm reads are the first read after a wake, as at power-up, and the search reads start idle.
-# Each read must end by the edge after its own, so dvalid has to rise within 50 ns of the read edge.
-# The search keeps its largest step at the print step, because 0.2 ns already moves a trip point by more than the
-# search's resolution at 125 C. The two margin reads only have to read right, and at 0.3 ns they read as at 0.1 ns at
-# every corner of the drawn channel's bench, with dvalid within 0.2 ns.
-set timing [list step 0.1e-9 largest 0.1e-9 margin_largest 0.3e-9 stop 50e-9 margin_stop 252e-9 \
-    margin_params {wake 1} search_params {wake 0}]
+set timing $column::timing
 # the margin reads alone (margin), the search alone (search), or both
 set mode [lindex $argv 0]
 if {$mode ni {"" margin search}} {
