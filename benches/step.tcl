@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # closed-loop response of the sense nodes to a step of cell current, on the drawn channel and on its schematic
 
+source [file join [file dirname [file normalize [info script]]] waveforms.tcl]
+
 namespace eval step {
     # a step of 5 uA, about a tenth of the trip current, up at 50 ns and down at 250 ns
     variable edges {50e-9 250e-9}
@@ -10,44 +12,6 @@ namespace eval step {
     variable window 10e-9
     # settled once within 1% of the step for good
     variable tolerance 0.01
-}
-
-# columns of a wrdata file with vector names, as a dict from name to list
-proc step::read_waves {path} {
-    if {![file exists $path]} {
-        error "missing waveform $path"
-    }
-    set stream [open $path]
-    set lines [split [string trim [read $stream]] \n]
-    close $stream
-    set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "$path has no header line of vector names"
-    }
-    set waves [dict create]
-    foreach name $names {
-        dict set waves $name {}
-    }
-    set last -1.0
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "garbled line in $path: $line"
-        }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} {
-                error "garbled value in $path: $value"
-            }
-            dict lappend waves $name $value
-        }
-        if {[lindex $line 0] <= $last} {
-            error "time out of order in $path at [lindex $line 0]"
-        }
-        set last [lindex $line 0]
-    }
-    if {[llength [dict get $waves time]] < 20} {
-        error "too few points in $path"
-    }
-    return $waves
 }
 
 proc step::mean {times values from to} {
@@ -216,7 +180,7 @@ proc step::main {} {
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         error "ngspice reported: $line"
     }
-    set waves [read_waves step.data]
+    set waves [waves::read step.data]
     foreach view {drawn schematic} suffix {"" _schematic} {
         if {![dict exists $waves v(snf_$view)]} {
             error "step.data holds no v(snf_$view)"

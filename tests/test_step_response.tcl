@@ -91,12 +91,12 @@ set text "time v(snf_drawn)\n"
 for {set i 0} {$i < 30} {incr i} {
     append text "[expr {$i * 1e-9}] 1.0\n"
 }
-set waves [step::read_waves [write good.data $text]]
+set waves [waves::read [write good.data $text]]
 report step_reads_waves [expr {[llength [dict get $waves v(snf_drawn)]] == 30}]
-report step_missing_file_refused [catch {step::read_waves [file join $folder none.data]}]
-report step_garbled_value_refused [catch {step::read_waves [write garbled.data [string map {"5e-9 1.0" "5e-9 nan?"} $text]]}]
-report step_short_line_refused [catch {step::read_waves [write short.data [string map {"5e-9 1.0" "5e-9"} $text]]}]
-report step_headless_refused [catch {step::read_waves [write headless.data [join [lrange [split $text \n] 1 end] \n]]}]
-report step_time_order_refused [catch {step::read_waves [write order.data [string map {"5e-9 1.0" "1e-9 1.0"} $text]]}]
+report step_missing_file_refused [catch {waves::read [file join $folder none.data]}]
+report step_garbled_value_refused [catch {waves::read [write garbled.data [string map {"5e-9 1.0" "5e-9 nan?"} $text]]}]
+report step_short_line_refused [catch {waves::read [write short.data [string map {"5e-9 1.0" "5e-9"} $text]]}]
+report step_headless_refused [catch {waves::read [write headless.data [join [lrange [split $text \n] 1 end] \n]]}]
+report step_time_order_refused [catch {waves::read [write order.data [string map {"5e-9 1.0" "1e-9 1.0"} $text]]}]
 
 file delete -force $folder
