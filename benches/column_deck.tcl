@@ -58,14 +58,27 @@ proc column::environment {} {
     return [dict create vdd $env(SIGNOFF_VDD) iref $iref includes $includes folder $env(SIGNOFF_DIR)]
 }
 
-# One column and one cell. Options: clock, the waveform of the clock source; cut, timer outputs that are renamed
-# timer_NAME at the timer so that they no longer reach the decoder or the channel; lines, added before .end; save,
-# vectors saved beside the bench's own.
+# One column and one cell. Options: clock, the waveform of the clock source; cut and decoder_cut, timer and decoder
+# outputs that are renamed timer_NAME and decoder_NAME at their instance so that they no longer reach the rest of the
+# column; idle, 0 to leave out the timer's idle start; lines, added before .end; save, vectors saved beside the
+# bench's own.
 proc column::deck {includes iref args} {
     variable clock
-    set options [dict merge [list clock $clock cut {} lines {} save {}] $args]
+    set options [dict merge [list clock $clock cut {} decoder_cut {} idle 1 lines {} save {}] $args]
+    set idle ""
+    if {[dict get $options idle]} {
+        set idle {
+* start idle, as after a wake; the operating points of the timer's read flop and valid latch are otherwise either
+* state, a nodeset does not hold them after a reset, a read left running at the first clock edge swallows that edge,
+* and a valid latch that resolves at the edge gives a dvalid rise with no read behind it
+.ic v(xtimer.run)=0 v(xtimer.valid)=0
+}
+    }
     set timer {clk en rd done done done done done done done done nbias ck wlen rel kick track sae dvalid vdd vss}
     set timer [lmap net $timer {expr {$net in [dict get $options cut] ? "timer_$net" : $net}}]
+    set decoder {a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
+        wrb vdd vss}
+    set decoder [lmap net $decoder {expr {$net in [dict get $options decoder_cut] ? "decoder_$net" : $net}}]
     set save [list v(bl) v(sae) v(dvalid) v(dout) v(snf) v(snr) i(vcell) {*}[dict get $options save]]
     set added [join [dict get $options lines] \n]
     if {$added ne ""} {
@@ -74,12 +87,7 @@ proc column::deck {includes iref args} {
     format {* trip resistance, one column and one cell under a resistance search
 %s
 .param rfuse=2000 wake=0
-
-* start idle, as after a wake; the operating points of the timer's read flop and valid latch are otherwise either
-* state, a nodeset does not hold them after a reset, a read left running at the first clock edge swallows that edge,
-* and a valid latch that resolves at the edge gives a dvalid rise with no read behind it
-.ic v(xtimer.run)=0 v(xtimer.valid)=0
-
+%s
 * supplies and reference current
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -103,7 +111,7 @@ ra3 a3 vss 100
 * bias, timing and decode; the other seven done inputs follow this column
 xbias iref en vclamp vcasp vlim pbias nbias vdd vss bias_gen
 xtimer %s read_timer
-xdecoder a0 a1 a2 a3 ck rd en wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrb vdd vss row_decoder
+xdecoder %s row_decoder
 xwl0 wlb0 wl0 vdd vss wl_driver
 xwr wrb wr vdd vss wl_driver
 
@@ -162,6 +170,6 @@ cdvalid dvalid vss 5f
 
 .save %s
 %s.end
-} [join [lmap path $includes {string cat ".include \"$path\""}] \n] $iref [dict get $options clock] [join $timer] \
+} [join [lmap path $includes {string cat ".include \"$path\""}] \n] $idle $iref [dict get $options clock] [join $timer] [join $decoder] \
         [join $save] $added
 }
