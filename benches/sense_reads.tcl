@@ -9,8 +9,10 @@ namespace eval sense {
     # the decoder's outputs of the selected row and the reference, held in the dc sweep and the latch reads
     variable decoder_outputs {wlb0 wrb}
     variable cells {500.0 5000.0}
-    # the wake reads at the margin reads' step; the held read runs on until its difference has stopped moving
-    variable read_settings {step 0.1e-9 largest 0.3e-9}
+    # Against a largest step of 0.1 ns at ss, 1.60 V, -40 C and 125 C, 0.2 ns moved the difference at the strobe by
+    # 0.5 mV at most and the latch decision by 0.01 ns, while 0.3 ns moved the difference by 6 mV at 125 C, because
+    # the nodes still slew there and the strobe moved by 0.17 ns.
+    variable read_settings {step 0.1e-9 largest 0.2e-9}
     variable settle_time 100e-9
     variable settle_window 10e-9
     variable settle_tolerance 0.002
