@@ -61,16 +61,20 @@ proc sense::held_deck {includes iref read} {
         save {v(done) v(wl0)}
 }
 
-# The held read runs 100 ns past the hold time. The reference node settles last, with a tail of about 0.5% that is
-# still moving 80 ns after the hold time at ss, 125 C, and over the last 10 ns the difference moved by 0.05% there
-# against the 0.2% allowed. The held read must match its normal read at the strobe.
+# The held read runs at least 100 ns past the hold time and then 50 ns at a time, up to five times, until both the
+# difference and snr have moved by less than 0.1% over the last 20 ns, which leaves under 0.25% to go for a time
+# constant of 50 ns. A 500 ohm cell at 125 C settles slowest, with snf creeping up to the supply with a time constant
+# of about 45 ns at ff and fs. The held read must match its normal read at the strobe.
 proc sense::held_read {includes iref vdd read} {
     variable read_settings
     variable settle_time
+    variable settle_extension
+    variable settle_extensions
     variable settle_window
     variable settle_tolerance
     variable replay_tolerance
     set rfuse [dict get $read rfuse]
+    set hold [dict get $read hold]
     set deck [format held_%.0f.sp $rfuse]
     set stream [open $deck w]
     puts -nonewline $stream [held_deck $includes $iref $read]
@@ -79,27 +83,40 @@ proc sense::held_read {includes iref vdd read} {
     set channel [trip::open_session $deck {stdbuf -oL ngspice} sense_session.log]
     set status [catch {
         trip::command $channel "set wr_singlescale\nset wr_vecnames"
-        trip::transient $channel $read_settings {wake 1} $rfuse [expr {[dict get $read hold] + $settle_time}]
-        trip::command $channel "wrdata $path [vectors {snf snr done wl0}]"
+        set end [expr {$hold + $settle_time}]
+        trip::transient $channel $read_settings {wake 1} $rfuse [expr {$end + $settle_extensions * $settle_extension}] \
+            [list "delete all" "stop when time > $end"]
+        for {set extension 0} {1} {incr extension} {
+            trip::command $channel "wrdata $path [vectors {snf snr done wl0}]"
+            set waves [waves::read $path]
+            set time [dict get $waves time]
+            set difference [difference [dict get $waves v(snf)] [dict get $waves v(snr)]]
+            set unsettled [catch {settled $time $difference $settle_window $settle_tolerance} settled]
+            incr unsettled [catch {settled $time [dict get $waves v(snr)] $settle_window $settle_tolerance} reference]
+            if {!$unsettled} {
+                break
+            }
+            if {$extension == $settle_extensions} {
+                error [format "the held read of %.0f ohm %.0f ns after the hold time, snf - snr: %s, snr: %s" $rfuse \
+                    [expr {([lindex $time end] - $hold) * 1e9}] $settled $reference]
+            }
+            set end [expr {$end + $settle_extension}]
+            trip::command $channel "delete all\nstop when time > $end\nresume"
+        }
     } message options]
     trip::close_session $channel
     if {$status} {
         return -options $options $message
     }
-    set waves [waves::read $path]
-    set time [dict get $waves time]
-    set difference [difference [dict get $waves v(snf)] [dict get $waves v(snr)]]
     if {[lindex [lsort -real [dict get $waves v(done)]] end] > $vdd / 2.0 || [lindex [dict get $waves v(wl0)] end] < 0.9 * $vdd} {
         error "the held read of $rfuse ohm decided or dropped its wordline"
     }
-    set settled [settled $time $difference $settle_window $settle_tolerance]
-    set reference [settled $time [dict get $waves v(snr)] $settle_window $settle_tolerance]
-    set replayed [at $time $difference [dict get $read hold]]
+    set replayed [at $time $difference $hold]
     if {abs($replayed - [dict get $read strobed]) > $replay_tolerance * abs($settled)} {
         error [format "the held read of %.0f ohm left its normal read before sae: %.5f V against %.5f V" $rfuse \
             $replayed [dict get $read strobed]]
     }
-    dict create settled $settled replayed $replayed reference $reference
+    dict create settled $settled replayed $replayed reference $reference length [expr {[lindex $time end] - $hold}]
 }
 
 # The read state held at its values at the hold time, for the dc sweep and the latch reads; sae rises once, from the
@@ -172,12 +189,12 @@ proc sense::latch_read {channel vdd rfuse} {
         "tran 0.01n $latch_stop 0 0.05n"]
     trip::command $channel [join $lines \n]
     set path [format latch_%.0f.txt [expr {$rfuse * 100}]]
-    trip::command $channel "delete all\nwrdata $path [vectors {sae done snf snr dout}]"
+    trip::command $channel "delete all\nwrdata $path [vectors {sae done snf snr}]"
     set waves [waves::read $path]
     set time [dict get $waves time]
     set start [expr {[lindex [dict get $waves v(snf)] 0] - [lindex [dict get $waves v(snr)] 0]}]
     set delay [delay $time [dict get $waves v(sae)] [dict get $waves v(done)] $half]
-    dict create rfuse $rfuse start $start delay $delay dout [lindex [dict get $waves v(dout)] end]
+    dict create rfuse $rfuse start $start delay $delay
 }
 
 # user and system time of this process and of the simulators that it has waited for, in clock ticks of 10 ms
@@ -223,9 +240,10 @@ proc sense::main {} {
         lappend references [dict get $held reference]
         set share [share [dict get $read strobed] [dict get $held settled]]
         lappend shares $share
-        puts [format "%.0f ohm: sae at a tenth of vdd at %.2f ns, snf - snr %.4f V there (%.4f V in the held read), settled %.4f V, share %.4f" \
-            [dict get $read rfuse] [expr {[dict get $read hold] * 1e9}] [dict get $read strobed] \
-            [dict get $held replayed] [dict get $held settled] $share]
+        puts [format "%.0f ohm: sae at a tenth of vdd at %.2f ns, snf - snr %.4f V there (%.4f V in the held read),\
+            settled %.4f V %.0f ns later, share %.4f" [dict get $read rfuse] [expr {[dict get $read hold] * 1e9}] \
+            [dict get $read strobed] [dict get $held replayed] [dict get $held settled] \
+            [expr {[dict get $held length] * 1e9}] $share]
     }
 
     # strobed trip by the trip bench's own search without mismatch
@@ -280,8 +298,8 @@ proc sense::main {} {
     puts [format "strobed trip %.1f ohm in %d reads, dc trip %.1f ohm (fuse %.1f ohm) with snr at %.4f V" $strobed_ohm \
         [dict get $strobed search_reads] $dc_ohm $balanced $reference]
     foreach latch $latches {
-        puts [format "%+.2f mV at %.2f ohm: done %.3f ns after sae, dout %.2f V" [expr {[dict get $latch start] * 1e3}] \
-            [dict get $latch rfuse] [expr {[dict get $latch delay] * 1e9}] [dict get $latch dout]]
+        puts [format "%+.2f mV at %.2f ohm: done %.3f ns after sae" [expr {[dict get $latch start] * 1e3}] \
+            [dict get $latch rfuse] [expr {[dict get $latch delay] * 1e9}]]
     }
     puts [format "settled_share = %.4f" [lindex [worst min $shares] 0]]
     puts [format "trip_error_pct = %.3f" [error_pct $strobed_ohm $dc_ohm]]

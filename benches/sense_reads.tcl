@@ -14,8 +14,10 @@ namespace eval sense {
     # the nodes still slew there and the strobe moved by 0.17 ns.
     variable read_settings {step 0.1e-9 largest 0.2e-9}
     variable settle_time 100e-9
-    variable settle_window 10e-9
-    variable settle_tolerance 0.002
+    variable settle_extension 50e-9
+    variable settle_extensions 5
+    variable settle_window 20e-9
+    variable settle_tolerance 0.001
     # a held read must start as its normal read did, so its difference at the strobe is checked against it, in a share
     # of the settled difference
     variable replay_tolerance 0.02
