@@ -196,8 +196,9 @@ circuit as built and its measured figures.
      - Open. The sense path must reach its level faster (legs biased between reads, nodes preset near their
        level, or a lower load carrying a larger copy) and the strobe must then track it, as the plan's section
        Sense timing over temperature sets out. Not built yet.
-     - today the access bench (rows access_time and access_time_stretch, the stretch missed); the row
-       sense_settled at every corner and both temperature ends is still to be written with the new sense timing
+     - the access bench (rows access_time and access_time_stretch, the stretch missed), and the sense bench's row
+       sense_settled at every corner and both temperature ends, missed at all ten points with shares of 0.290 to
+       0.932 (signoff sim of the sense bench on commit a0d4dd7) and pending until the new sense timing
    * - Q2
      - A settled share of the sense-node difference is 0/0 for a cell at the trip point, and a read allowed to
        time out near balance would fail the trip search, which gives a sample no figure when any read ends
@@ -206,9 +207,11 @@ circuit as built and its measured figures.
      - Open. The settled share is to be judged on 500 ohm and 5 kohm cells, and the trip point as the strobed
        trip without mismatch within 2% of the DC trip point of the same circuit. Every read of any resistance must
        end with dvalid, and the latch must decide within 3 ns of sae at 1 mV.
-     - to be written with the new sense timing: rows sense_settled, trip_settled and latch_decision at every
-       corner and both temperature ends, and the trip search with 40 samples at the crossings of the passives
-       (make crossings). Today the trip bench already fails a sample on any search read without dvalid
+     - the sense bench's rows sense_settled, trip_settled and latch_decision at every corner and both
+       temperature ends (signoff sim on commit a0d4dd7): trip_settled is missed at nine points with 0.66% to
+       10.34%, and latch_decision is met with 1.19 ns to 2.15 ns. The trip search with 40 samples at the
+       crossings of the passives (make crossings) is still to be run with the new sense timing. The trip bench
+       already fails a sample on any search read without dvalid
    * - Q3
      - The sign-off time targets did not add up. With the levers measured before (device bypass, a larger step)
        the run still came to about 205 CPU minutes against the budget.
