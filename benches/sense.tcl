@@ -207,6 +207,8 @@ proc sense::cpu_seconds {} {
 }
 
 proc sense::main {} {
+    variable timer_outputs
+    variable decoder_outputs
     variable cells
     variable state_tolerance
     variable offset_v
@@ -220,7 +222,7 @@ proc sense::main {} {
 
     # normal reads with the timer's outputs recorded
     set stream [open sense_read.sp w]
-    puts -nonewline $stream [column::deck $includes $iref save [list v(clk_src) {*}[lmap name $sense::timer_outputs {string cat v($name)}]]]
+    puts -nonewline $stream [column::deck $includes $iref save [vectors [list clk_src {*}$timer_outputs {*}$decoder_outputs]]]
     close $stream
     set channel [trip::open_session sense_read.sp {stdbuf -oL ngspice} sense_session.log]
     set status [catch {
@@ -263,8 +265,11 @@ proc sense::main {} {
         set waves [sweep $channel $vdd [dict get $strobed rfuse]]
         set resistance [dict get $waves res-sweep]
         set difference [difference [dict get $waves v(snf)] [dict get $waves v(snr)]]
-        set cell_ohm [lmap bitline [dict get $waves v(bl)] current [dict get $waves i(vcell)] {
-            expr {$current > 0 ? $bitline / $current : -1}
+        set cell_ohm [lmap rfuse $resistance bitline [dict get $waves v(bl)] current [dict get $waves i(vcell)] {
+            if {$current <= 0} {
+                error "the cell current at $rfuse ohm is $current A in the held state, so the bitline is not read"
+            }
+            expr {$bitline / $current}
         }]
         set balanced [balance $resistance $difference 0.0]
         set dc_ohm [at $resistance $cell_ohm $balanced]
