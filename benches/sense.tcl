@@ -38,7 +38,7 @@ proc sense::normal_read {channel vdd rfuse} {
     dict create rfuse $rfuse waves $waves hold $hold strobed [at $time $difference $hold]
 }
 
-# timer outputs and the clock replayed from a normal read and held from its hold time, with sae held low
+# timer outputs replayed from a normal read and held from its hold time, with sae held low
 proc sense::held_lines {read} {
     variable timer_outputs
     variable replay_step
@@ -52,11 +52,13 @@ proc sense::held_lines {read} {
     return $lines
 }
 
-proc sense::held_deck {includes iref read} {
+proc sense::held_deck {includes iref read vdd} {
     variable timer_outputs
     variable replay_step
     set waves [dict get $read waves]
-    set clock [replay [dict get $waves time] [dict get $waves v(clk_src)] [dict get $read hold] $replay_step]
+    set clock [dict get $waves v(clk_src)]
+    set clock [replay [dict get $waves time] $clock [clock_hold [dict get $waves time] $clock [dict get $read hold] $vdd] \
+        $replay_step]
     column::deck $includes $iref clock $clock cut [list {*}$timer_outputs sae] lines [held_lines $read] \
         save {v(done) v(wl0)}
 }
@@ -77,7 +79,7 @@ proc sense::held_read {includes iref vdd read} {
     set hold [dict get $read hold]
     set deck [format held_%.0f.sp $rfuse]
     set stream [open $deck w]
-    puts -nonewline $stream [held_deck $includes $iref $read]
+    puts -nonewline $stream [held_deck $includes $iref $read $vdd]
     close $stream
     set path [format held_%.0f.txt $rfuse]
     set channel [trip::open_session $deck {stdbuf -oL ngspice} sense_session.log]
@@ -312,6 +314,8 @@ proc sense::main {} {
     puts [format "cpu %.1f s, user and system of the bench and its simulators" [cpu_seconds]]
 }
 
-if {[catch {sense::main} message]} {
-    fail $message
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sense::main} message]} {
+        fail $message
+    }
 }

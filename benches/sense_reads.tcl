@@ -217,6 +217,23 @@ proc sense::recentre {resistance difference} {
 
 # replay
 
+# the time up to which the clock is replayed: the hold time, or where the clock starts to fall after the read edge,
+# its last rise through half supply before the hold time, if that comes first
+proc sense::clock_hold {time clock hold vdd} {
+    check_lengths $time $clock
+    set edge ""
+    set from ""
+    while {[set next [crossing $time $clock [expr {$vdd / 2.0}] rise $from]] ne "" && $next < $hold} {
+        set edge $next
+        set from [expr {$next + 1e-12}]
+    }
+    if {$edge eq ""} {
+        error "the clock has no rising edge before the hold time"
+    }
+    set fall [crossing $time $clock [expr {0.9 * $vdd}] fall $edge]
+    expr {$fall eq "" || $fall > $hold ? $hold : $fall}
+}
+
 # a waveform up to until as a pwl source that holds its value from then on; a point is kept wherever the waveform has
 # moved by more than step since the last point kept, together with the point before it, so flat stretches cost
 # nothing and every edge keeps its own points

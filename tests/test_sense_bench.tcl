@@ -153,6 +153,13 @@ check sense_replay_points {
     near [lindex $times end] 15e-9 1e-18
     near [lindex $values end] 1.8 1e-6
 }
+# the clock is held high from its read edge, and from the hold time if it is still high there
+set clock [lmap t $time {expr {$t < 2e-9 ? 0.0 : $t < 2.5e-9 ? 1.8 * ($t - 2e-9) / 0.5e-9 : $t < 12e-9 ? 1.8 :
+    $t < 12.5e-9 ? 1.8 * (12.5e-9 - $t) / 0.5e-9 : $t < 22e-9 ? 0.0 : $t < 22.5e-9 ? 1.8 * ($t - 22e-9) / 0.5e-9 : 1.8}}]
+check sense_clock_hold_high {near [sense::clock_hold $time $clock 10e-9 1.8] 10e-9 1e-18}
+check sense_clock_hold_fall {near [sense::clock_hold $time $clock 15e-9 1.8] 12.05e-9 1e-13}
+check sense_clock_hold_next_edge {near [sense::clock_hold $time $clock 24e-9 1.8] 24e-9 1e-18}
+check sense_clock_hold_no_edge {refuses "no rising edge" {sense::clock_hold $time $clock 1e-9 1.8}}
 check sense_replay_outside {refuses "no waveform" {sense::replay $time $edge 40e-9 1e-3}}
 
 # the dc sweep's wrdata file
