@@ -4,7 +4,8 @@ The sense bench reads a 500 ohm and a 5 kohm cell as the first read after a wake
 records the clock and the timer's outputs that reach the decoder and the channel (wlen, rel, kick and track). A
 second run of each read replays them as pwl sources up to the strobe and holds them from there, with sae held low and
 the timer's outputs cut from the column, so the timer still loads nbias but no later edge reaches the channel. The
-clock is replayed and held in the same way, so it makes no edge after the strobe. The held read runs at least 100 ns
+clock is replayed in the same way but held from where it would start to fall after the read edge if that comes
+first, so it makes no edge after the read edge (at the ten points it is still high at the strobe). The held read runs at least 100 ns
 past the strobe, and on until its difference and snr have stopped moving, and its last difference between the sense
 nodes is the settled value. The dc
 trip point is taken in the same state, held at its values at the strobe, by a dc sweep of the bench resistor, and the
