@@ -75,6 +75,7 @@ proc sense::held_read {includes iref vdd read} {
     variable settle_window
     variable settle_tolerance
     variable replay_tolerance
+    variable settle_share
     set rfuse [dict get $read rfuse]
     set hold [dict get $read hold]
     set deck [format held_%.0f.sp $rfuse]
@@ -118,7 +119,8 @@ proc sense::held_read {includes iref vdd read} {
         error [format "the held read of %.0f ohm left its normal read before sae: %.5f V against %.5f V" $rfuse \
             $replayed [dict get $read strobed]]
     }
-    dict create settled $settled replayed $replayed reference $reference length [expr {[lindex $time end] - $hold}]
+    dict create settled $settled replayed $replayed reference $reference length [expr {[lindex $time end] - $hold}] \
+        settle [settled_from $time $difference $settled $settle_share]
 }
 
 # The read state held at its values at the hold time, for the dc sweep and the latch reads; sae rises once, from the
@@ -215,6 +217,7 @@ proc sense::main {} {
     variable state_tolerance
     variable offset_v
     variable offset_tolerance
+    variable settle_share
     set setup [column::environment]
     set vdd [dict get $setup vdd]
     set includes [dict get $setup includes]
@@ -239,15 +242,21 @@ proc sense::main {} {
     # held reads and the share of the settled difference at sae
     set shares {}
     set references {}
+    set settles {}
     foreach read $reads {
         set held [held_read $includes $iref $vdd $read]
         lappend references [dict get $held reference]
         set share [share [dict get $read strobed] [dict get $held settled]]
         lappend shares $share
+        set waves [dict get $read waves]
+        set edge [last_rise [dict get $waves time] [dict get $waves v(clk_src)] [expr {$vdd / 2.0}] [dict get $read hold]]
+        set settle [expr {[dict get $held settle] - $edge}]
+        lappend settles $settle
         puts [format "%.0f ohm: sae at a tenth of vdd at %.2f ns, snf - snr %.4f V there (%.4f V in the held read),\
-            settled %.4f V %.0f ns later, share %.4f" [dict get $read rfuse] [expr {[dict get $read hold] * 1e9}] \
-            [dict get $read strobed] [dict get $held replayed] [dict get $held settled] \
-            [expr {[dict get $held length] * 1e9}] $share]
+            settled %.4f V %.0f ns later, share %.4f; share %.2f from %.2f ns after the read edge on" \
+            [dict get $read rfuse] [expr {[dict get $read hold] * 1e9}] [dict get $read strobed] \
+            [dict get $held replayed] [dict get $held settled] [expr {[dict get $held length] * 1e9}] $share \
+            $settle_share [expr {$settle * 1e9}]]
     }
 
     # strobed trip by the trip bench's own search without mismatch
@@ -310,6 +319,7 @@ proc sense::main {} {
     }
     puts [format "settled_share = %.4f" [lindex [worst min $shares] 0]]
     puts [format "trip_error_pct = %.3f" [error_pct $strobed_ohm $dc_ohm]]
+    puts [format "settle_ns = %.2f" [expr {[lindex [worst max $settles] 0] * 1e9}]]
     puts [format "latch_ns = %.3f" [expr {[lindex [worst max [lmap latch $latches {dict get $latch delay}]] 0] * 1e9}]]
     puts [format "cpu %.1f s, user and system of the bench and its simulators" [cpu_seconds]]
 }

@@ -9,6 +9,8 @@ namespace eval sense {
     # the decoder's outputs of the selected row and the reference, held in the dc sweep and the latch reads
     variable decoder_outputs {wlb0 wrb}
     variable cells {500.0 5000.0}
+    # the share of the settled difference that sense_settled asks for, also the bar of the printed settle time
+    variable settle_share 0.95
     # Against a largest step of 0.1 ns at ss, 1.60 V, -40 C and 125 C, 0.2 ns moved the difference at the strobe by
     # 0.5 mV at most and the latch decision by 0.01 ns, while 0.3 ns moved the difference by 6 mV at 125 C, because
     # the nodes still slew there and the strobe moved by 0.17 ns.
@@ -120,6 +122,47 @@ proc sense::settled {scale values window tolerance} {
     return $last
 }
 
+# the earliest strobe time from which the difference stays at or above share of its settled value to the end of the
+# held read; a held read whose last point is still under it has not settled
+proc sense::settled_from {scale difference settled share} {
+    check_lengths $scale $difference
+    if {![figures::finite $settled] || abs($settled) < 0.01} {
+        error "no settling time on a settled difference of '$settled'"
+    }
+    set earliest ""
+    set last_x ""
+    foreach x $scale v $difference {
+        set below [expr {$v / $settled < $share}]
+        if {$below} {
+            set earliest ""
+        } elseif {$earliest eq ""} {
+            set earliest [expr {$last_x eq "" ? $x :
+                $last_x + ($share * $settled - $last_v) * ($x - $last_x) / ($v - $last_v)}]
+        }
+        set last_x $x
+        set last_v $v
+    }
+    if {$earliest eq ""} {
+        error [format "the difference ends at %.4f V, under %.2f of its settled %.4f V" [lindex $difference end] \
+            $share $settled]
+    }
+    return $earliest
+}
+
+# the last rise of a clock through level before the given time
+proc sense::last_rise {scale clock level before} {
+    set edge ""
+    set from ""
+    while {[set next [crossing $scale $clock $level rise $from]] ne "" && $next < $before} {
+        set edge $next
+        set from [expr {$next + 1e-12}]
+    }
+    if {$edge eq ""} {
+        error "the clock has no rising edge before [format %.2f [expr {$before * 1e9}]] ns"
+    }
+    return $edge
+}
+
 # the one point of a dc sweep at which values cross target, in either direction
 proc sense::balance {scale values target} {
     check_lengths $scale $values
@@ -220,16 +263,7 @@ proc sense::recentre {resistance difference} {
 # the time up to which the clock is replayed: the hold time, or where the clock starts to fall after the read edge,
 # its last rise through half supply before the hold time, if that comes first
 proc sense::clock_hold {time clock hold vdd} {
-    check_lengths $time $clock
-    set edge ""
-    set from ""
-    while {[set next [crossing $time $clock [expr {$vdd / 2.0}] rise $from]] ne "" && $next < $hold} {
-        set edge $next
-        set from [expr {$next + 1e-12}]
-    }
-    if {$edge eq ""} {
-        error "the clock has no rising edge before the hold time"
-    }
+    set edge [last_rise $time $clock [expr {$vdd / 2.0}] $hold]
     set fall [crossing $time $clock [expr {0.9 * $vdd}] fall $edge]
     expr {$fall eq "" || $fall > $hold ? $hold : $fall}
 }

@@ -90,6 +90,18 @@ check sense_settled_late {near [sense::settled $long_time $long_slow 10e-9 0.002
 check sense_settled_early {refuses "not settled" {sense::settled $time $slow 10e-9 0.002}}
 check sense_settled_short {refuses "shorter" {sense::settled [lrange $time 0 10] [lrange $slow 0 10] 10e-9 0.002}}
 
+# share of 0.95 reached on the exponential at 10 ns times ln 20, for either sign, and after the last dip under it
+check sense_settled_from_known {near [sense::settled_from $long_time $long_slow 0.8 0.95] [expr {10e-9 * log(20)}] 0.02e-9}
+check sense_settled_from_negative {
+    near [sense::settled_from $long_time [lmap v $long_slow {expr {-0.5 * $v}}] -0.4 0.95] [expr {10e-9 * log(20)}] 0.02e-9
+}
+set ringing [lmap t $long_time {expr {$t < 20e-9 ? 1.05 * $t / 20e-9 : $t < 40e-9 ? 1.05 - 0.15 * ($t - 20e-9) / 20e-9 :
+    $t < 60e-9 ? 0.9 + 0.1 * ($t - 40e-9) / 20e-9 : 1.0}}]
+check sense_settled_from_after_dip {near [sense::settled_from $long_time $ringing 1.0 0.95] 50e-9 1e-13}
+check sense_settled_from_unsettled {refuses "ends at" {sense::settled_from $time $slow 0.8 0.97}}
+check sense_settled_from_no_settled {refuses "no settling time" {sense::settled_from $long_time $long_slow 0.001 0.95}}
+check sense_settled_from_unequal_lengths {refuses "waveform of" {sense::settled_from $long_time [lrange $long_slow 1 end] 0.8 0.95}}
+
 # dc sweep: snf - snr falls by 0.5 mV an ohm through zero at 2100 ohm
 set resistance {}
 set difference {}
@@ -160,6 +172,9 @@ check sense_clock_hold_high {near [sense::clock_hold $time $clock 10e-9 1.8] 10e
 check sense_clock_hold_fall {near [sense::clock_hold $time $clock 15e-9 1.8] 12.05e-9 1e-13}
 check sense_clock_hold_next_edge {near [sense::clock_hold $time $clock 24e-9 1.8] 24e-9 1e-18}
 check sense_clock_hold_no_edge {refuses "no rising edge" {sense::clock_hold $time $clock 1e-9 1.8}}
+check sense_last_rise_second {near [sense::last_rise $time $clock 0.9 24e-9] 22.25e-9 1e-13}
+check sense_last_rise_first {near [sense::last_rise $time $clock 0.9 10e-9] 2.25e-9 1e-13}
+check sense_last_rise_none {refuses "no rising edge" {sense::last_rise $time $clock 0.9 1e-9}}
 check sense_replay_outside {refuses "no waveform" {sense::replay $time $edge 40e-9 1e-3}}
 
 # the dc sweep's wrdata file
