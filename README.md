@@ -241,8 +241,8 @@ prints nothing until the words at its end:
 make read
 ```
 
-The project's own tests (the trip finder, the phase-margin and read checkers, the supply bench's and the model
-bench's measurements, the sequencer and flow benches' parsing, the crossings page writer, the reference-current
+The project's own tests (the trip finder, the phase-margin and read checkers, the supply, model and sense benches'
+measurements, the sequencer and flow benches' parsing, the crossings page writer, the reference-current
 table, the datasheet's figures and the array generator's check):
 
 ```
@@ -266,9 +266,10 @@ Records outside sign-off, each run once and kept in `doc/` or `model/`:
 | `make datasheet-plots RUN=... COMMIT=...` | the Datasheet's curves from a sign-off run folder | seconds |
 
 The shortest bench of each block also runs at the crossings of the specification's ranges that the sign-off corners
-leave out (slow and cold at both supply ends, fast and hot at low supply, passives against transistors). This run is
-outside sign-off and CI. It takes about 15 CPU minutes, four runs at a time (set `JOBS` to change that), and
-rewrites the Crossings document in `doc/` from its results:
+leave out (slow and cold at both supply ends, fast and hot at low supply, passives against transistors), on the
+drawn channel, and the trip search with 40 mismatch samples runs at the three crossings of the passives at 1.60 V.
+This run is outside sign-off and CI. It takes about 70 CPU minutes, four runs at a time (set `JOBS` to change
+that), and rewrites the Crossings document in `doc/` from its results:
 
 ```
 make crossings
@@ -276,7 +277,9 @@ make crossings
 
 The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl, Icarus Verilog, Yosys, OpenROAD
 and its flow scripts, and the SKY130 kit under `$PDK_ROOT`. It is the project's sign-off: only a run whose last line
-is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is still open: the two stretch rows that are missed.
+is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is still open: the two stretch rows that are missed,
+the rows sense_settled and trip_settled, which wait for a read on settled sense nodes, and the two misses of the
+trip search at the crossings of the passives.
 
 ## Simulation time
 
