@@ -151,7 +151,8 @@ time) were reviewed once more by reading the specification, the plan and the cir
        search takes 5.7 reads where it took 8, and device bypass runs where it holds every figure. The CI run on
        commit 00966eb took 144.7 CPU minutes (GNU time's user plus system time) and 25 min 44 s on 8 cores, and
        a second and a third one on ffd5977 and d832eb9, with the same figures, 162.6 CPU minutes in 28 min 59 s
-       and 135.9 CPU minutes in 24 min 33 s, all within the 180 CPU-minute budget.
+       and 135.9 CPU minutes in 24 min 33 s, and a fourth on 2d94d08, which adds the sense bench, 135.0 CPU minutes
+       in 22 min 26 s, all within the 180 CPU-minute budget.
      - CI log (GNU time's user plus system time of the whole run, wall time of each configuration and run time of
        each bench), README section Simulation time
    * - P1
@@ -201,7 +202,8 @@ circuit as built and its measured figures.
        drawn wiring)
      - the access bench (rows access_time and access_time_stretch, the stretch missed), and the sense bench's row
        sense_settled at every corner and both temperature ends, missed at all ten points with shares of 0.290 to
-       0.932 (signoff sim of the sense bench on commit a0d4dd7) and pending until the new sense timing
+       0.932 (signoff sim of the sense bench on commit a0d4dd7, the same in the CI run on 2d94d08) and pending
+       until the new sense timing
    * - Q2
      - A settled share of the sense-node difference is 0/0 for a cell at the trip point, and a read allowed to
        time out near balance would fail the trip search, which gives a sample no figure when any read ends
@@ -224,7 +226,7 @@ circuit as built and its measured figures.
        levers used, and the comparison of each changed deck at every point, are in the README's section
        Simulation time.
      - CI log: GNU time's user plus system time of the whole run, printed at its end (144.7, 162.6 and 135.9 CPU
-       minutes in the CI runs on commits 00966eb, ffd5977 and d832eb9), and the README's ledger
+       minutes in the CI runs on commits 00966eb, ffd5977 and d832eb9, and 135.0 on 2d94d08 with the sense bench), and the README's ledger
    * - Q4
      - A blown bit drawn as a bench resistor with a copy of the select device has no bitline or wordline segment,
        so a bitline with blown bits extracts in pieces and LVS fails. Keeping the drawn strip and adding the

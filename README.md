@@ -46,8 +46,11 @@ corner and gives the records that are too long to simulate. The reference manual
 
 ## Results
 
-Every figure below is from the CI run on commit 00966eb on a clean clone, `signoff run signoff/pistil_fuse.toml` and
-`signoff run signoff/sense_channel.toml`, both of which end with SIGNOFF PASS. Every bench that holds the sense
+Every figure below is from the CI run on commit 2d94d08 on a clean clone, `signoff run signoff/pistil_fuse.toml` and
+`signoff run signoff/sense_channel.toml`. The drawn channel's configuration ends with SIGNOFF PASS. The macro's ends
+with SIGNOFF OPEN, because its rows sense_settled and trip_settled are missed and stand in `signoff/pending`: the
+read does not yet compare settled sense nodes, so the macro is not signed off. Every figure that this run shares with
+the CI run on commit 00966eb is the same to the last digit. Every bench that holds the sense
 channel simulates the drawn channel, extracted for capacitance, with the other blocks as their schematics, so
 signoff's own table says "met on the schematic" for those rows. The loop bench breaks the loops at cell ports and so
 runs on the schematic leaves. The array bench drives the core from its ports with the sequencer's timing, and the
@@ -70,6 +73,9 @@ corner named with a temperature is that corner's process and supply at the tempe
 | trip_spread_stretch | 0.05 | 0.0630 at 125 C | drawn channel, other blocks schematic | missed, stretch |
 | access_time | 40 ns | 27.4 ns at ss, -40 C | drawn channel, other blocks schematic | met |
 | access_time_stretch | 20 ns | 27.4 ns, missed at nine of ten points | drawn channel, other blocks schematic | missed, stretch |
+| sense_settled, share of the settled sense-node difference at sae, 500 ohm and 5 kohm (own row) | 0.95 | 0.290 at ff, 125 C, missed at all ten points | drawn channel, other blocks schematic | missed, pending |
+| trip_settled, strobed trip against the DC trip of the held read state (own row) | 2% | 10.34% at sf, 125 C, missed at nine points | drawn channel, other blocks schematic | missed, pending |
+| latch_decision, sae to done at 1 mV (own row) | 3 ns | 2.15 ns at fs, 125 C | drawn channel, other blocks schematic | met |
 | fvf_stability, phase margin | 45 deg | 71.8 deg at ss | schematic leaves | met |
 | boost_stability, phase margin | 45 deg | 66.5 deg at tt | schematic leaves | met |
 | model_agreement | 10% | 3.67% at ff (model 1921 ohm, transistors 1995 ohm) | model, and drawn channel with other blocks schematic | met |
@@ -94,7 +100,10 @@ small_compensation (boost amplifier) by boost_stability, short_trip_resistor (th
 the schematic where the layout has 16.3 um, which moves the model's trip_resistor_ohm from 2000 ohm to 1692 ohm at
 tt) by model_agreement, early_sample (the sequencer taking each word one edge early) by sequencer_bench, and
 crossed_copy_drain (layout) by the drawn channel's configuration. The stretch rows are missed and stay in
-`signoff/pending` with their figures. The sequencer's autoload at 5 MHz, as transistors with the macro, read all 16
+`signoff/pending` with their figures and three recorded attempts each (the records Access time stretch and Trip
+spread stretch in `doc/attempts/`). The sense bench's earliest settled strobe is 33.4 ns to 53.7 ns after the read
+edge, against sae at about 20 ns, and the Datasheet's section Sense timing gives it at every point. The note on
+sense-path settling gives the changes measured towards a settled read. The sequencer's autoload at 5 MHz, as transistors with the macro, read all 16
 words right (`make autoload-5mhz` on commit 70e6d5c, before the reset synchroniser, 16 min on one core). The drawn
 channel is 80 um by 196 um (15,694 um2) and passes DRC and LVS.
 
@@ -292,7 +301,10 @@ scripts read their figures), gave every figure of the first to the last digit an
 user, 165.4 s system) and 28 min 59 s. Its long benches ran 5% to 16% slower than in the first run, and its short
 ones up to 44%, on the same machine with nothing else on it, so the budget is judged on the larger figure. A third
 CI run, on commit d832eb9 (which runs the supply and model benches' batch ngspice calls through one procedure), gave
-every figure of the first again and took 135.9 CPU minutes (8007.0 s user, 147.6 s system) and 24 min 33 s. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
+every figure of the first again and took 135.9 CPU minutes (8007.0 s user, 147.6 s system) and 24 min 33 s. A fourth
+CI run, on commit 2d94d08, added the sense bench's ten runs (13.3 min), gave every earlier figure again and took
+135.0 CPU minutes (7941.5 s user, 155.7 s system) and 22 min 26 s, its other benches running faster than in the first
+run. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
 of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
 
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
@@ -341,25 +353,28 @@ devices at every step of the macro's run.
 
 The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
 That is the wall time of each single-threaded ngspice run, which equals its CPU time when no run waits for a core, as
-in a CI run on a machine with nothing else on it. Sequencer is the CI run on commit 884b7d2, and Budget the CI run on
-commit 00966eb, after the changes above, the reset synchroniser and the removal of the rel track.
+in a CI run on a machine with nothing else on it. Sequencer is the CI run on commit 884b7d2, Budget the CI run on
+commit 00966eb, after the changes above, the reset synchroniser and the removal of the rel track, and Sense timing
+the CI run on commit 2d94d08, which adds the sense bench.
 
-| Bench | Runs | Simulated time of a run | Largest step | Sequencer | Budget |
-|---|---|---|---|---|---|
-| array | 11 | 1058 ns (1110 ns with the sequencer) | 0.3 ns, bypass | 89 min | 31.6 min |
-| autoload | 3 | up to 1206 ns | 0.3 ns, bypass | in the array | 17.2 min |
-| trip | 80 | two reads of 252 ns, then 4 to 11 (5.7 on average) of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 68 min | 39.2 min |
-| supply | 5 | 101 ns and 157 ns of the macro, about 1381 ns of the sequencer alone | 0.3 ns, bypass but for the macro's power-down | 48 min | 14.8 min |
-| column | 10 | 1060 ns | 0.1 ns, bypass | 23 min | 15.6 min |
-| access | 10 | 310 ns | 0.2 ns | 20 min | 12.4 min |
-| model | 5 | block simulations, one trip search without margin reads and four column reads | | 5.8 min | 2.9 min |
-| slowclock | 2 | 610 ns | 0.5 ns, bypass | 2.1 min | 1.6 min |
-| step | 5 | 450 ns | 0.1 ns | 39 s | 45 s |
-| loop, mirror | 10 | ac and dc | | 28 s | 36 s |
-| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | 2 s | 2 s |
-| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.8 min | 2.6 min |
-| total of the benches | | | | 258 min | 139.3 min |
+| Bench | Runs | Simulated time of a run | Largest step | Sequencer | Budget | Sense timing |
+|---|---|---|---|---|---|---|
+| array | 11 | 1058 ns (1110 ns with the sequencer) | 0.3 ns, bypass | 89 min | 31.6 min | 29.2 min |
+| autoload | 3 | up to 1206 ns | 0.3 ns, bypass | in the array | 17.2 min | 16.7 min |
+| trip | 80 | two reads of 252 ns, then 4 to 11 (5.7 on average) of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 68 min | 39.2 min | 30.3 min |
+| supply | 5 | 101 ns and 157 ns of the macro, about 1381 ns of the sequencer alone | 0.3 ns, bypass but for the macro's power-down | 48 min | 14.8 min | 11.5 min |
+| column | 10 | 1060 ns | 0.1 ns, bypass | 23 min | 15.6 min | 11.4 min |
+| access | 10 | 310 ns | 0.2 ns | 20 min | 12.4 min | 9.8 min |
+| model | 5 | block simulations, one trip search without margin reads and four column reads | | 5.8 min | 2.9 min | 2.6 min |
+| slowclock | 2 | 610 ns | 0.5 ns, bypass | 2.1 min | 1.6 min | 1.5 min |
+| step | 5 | 450 ns | 0.1 ns | 39 s | 45 s | 45 s |
+| loop, mirror | 10 | ac and dc | | 28 s | 36 s | 30 s |
+| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | 2 s | 2 s | 2 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.8 min | 2.6 min | 2.6 min |
+| sense | 10 | two first reads after a wake, their held reads to 350 ns past the strobe, a trip search without the margin reads, a dc sweep and two latch reads | 0.2 ns, trip search 0.1 ns | | | 13.3 min |
+| total of the benches | | | | 258 min | 139.3 min | 130.0 min |
 
-The runs of the benches add up to 139.3 min of the 144.7 CPU minutes. The rest is the planted faults (the model
+The runs of the benches add up to 139.3 min of the 144.7 CPU minutes in the run on 00966eb, and to 130.0 min of
+the 135.0 in the run on 2d94d08. The rest is the planted faults (the model
 fault's five model runs most of it), the build (Magic and the stock flow) and the tests. CI prints both
 configurations' times, the ledger of its own run and its user and system time.

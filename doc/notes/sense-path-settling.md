@@ -2,8 +2,8 @@
 
 The read does not yet compare settled sense nodes. The sense bench's settle_ns is the earliest strobe after the
 read edge from which the shares of the 500 ohm and the 5 kohm read both stay at 0.95 or more, taken from its held
-reads. On the drawn channel at ss, 1.60 V, 125 C it is 48.9 ns (`signoff sim signoff/pistil_fuse.toml sense --corner
-ss --at temp=125` on commit 540b856), while sae fires about 20 ns after the edge and the access limit is 40 ns. No
+reads. On the drawn channel it is 33.4 ns to 53.7 ns over the ten points, 48.9 ns at ss, 1.60 V, 125 C (CI run on
+2d94d08), while sae fires about 20 ns after the edge and the access limit is 40 ns. No
 change to the circuit is made here. This note records where the time goes and what the measured changes gave, so
 that the next design starts from figures.
 
