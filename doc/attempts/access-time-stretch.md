@@ -30,8 +30,9 @@ signoff sim signoff/pistil_fuse.toml trip --corner ss --samples 8 --schematic -j
 | 2 | attempt/settle-mirror-1to2, 683a9be | ramp of attempt 1; shunt of 8 units and copy of 4 (1:2) into 32 kohm loads, vlim replica of 5 units | 20.4 ns | 17.7 ns | 16.0 ns | 14.7 ns | 0.0833, 0.0946 | 0.468% |
 | 3 | attempt/settle-mirror-strong, 8838fe7 | ramp of attempt 1; mirror units of W/L 4.5/2 (8 shunt, 2 copy), vlim replica of 22.5 um | 21.5 ns | 17.8 ns | 15.9 ns | 14.6 ns | 0.0760, 0.0736 | 0.307% |
 
-Every read of the access bench was right at every point. None of the three reaches 20 ns at ss, -40 C, and each
-raises the trip spread, because sae then fires on sense nodes further from their level. The faster mirrors of
+Every read of the access bench was right at every point. None of the three reaches 20 ns at ss, -40 C. Each raises
+the trip spread at -40 C, and attempts 2 and 3 at 125 C as well, because sae then fires on sense nodes further from
+their level. The faster mirrors of
 attempts 2 and 3 do not make up for the earlier strobe: the clamp loop, not the sense load, sets how soon the nodes
 settle (see the note on sense-path settling).
 

@@ -3,9 +3,9 @@
 The read does not yet compare settled sense nodes. The sense bench's settle_ns is the earliest strobe after the
 read edge from which the shares of the 500 ohm and the 5 kohm read both stay at 0.95 or more, taken from its held
 reads. On the drawn channel it is 33.4 ns to 53.7 ns over the ten points, 48.9 ns at ss, 1.60 V, 125 C (CI run on
-2d94d08), while sae fires about 20 ns after the edge and the access limit is 40 ns. No
-change to the circuit is made here. This note records where the time goes and what the measured changes gave, so
-that the next design starts from figures.
+2d94d08), while sae fires about 20 ns after the edge and the access limit is 40 ns. No change to the circuit is
+made here. This note records where the time goes and what the measured changes gave, so that the next design starts
+from figures.
 
 ## Where the time goes
 
@@ -16,7 +16,7 @@ a 5 kohm cell at ss, 125 C, and it grows at 125 C because the clamp's gm falls w
 it at the start of a read:
 
 - Between reads the shunt is off and ds rests at vcasp plus the cascode's threshold, well under its read level.
-  The shunt's current first lifts the 0.3 pF of ds, so the loop overshoots and the bitline of a 5 kohm cell first
+  The shunt's current first lifts the roughly 0.3 pF of ds, so the loop overshoots and the bitline of a 5 kohm cell first
   settles high.
 - The boost amplifiers are released by track with cg at their mirror node, above its read level, and slew back on
   their 10 uA tail.
@@ -57,7 +57,7 @@ Each column adds to the one before it:
 - The boost amplifier's pair is W/L 6/1.35 in place of 2/4, for about three times its gm.
 - The last column has mirror units of W/L 4.5/2, 8 for the shunt and 4 for the copy (1:2), into 32 kohm loads, with
   the vlim replica scaled to the new shunt and the clamp at W=48. Its copy error is 0.794% at ss, 1.60 V, -40 C
-  against the 1% limit (attempt 6 of the record Trip spread stretch, with the bench's copy ratio set to 2).
+  against the 1% limit (attempt 6 of the record Trip spread stretch, with the mirror bench's copy ratio set to 2).
 
 At tt, 125 C and ff, -40 C the third and fourth columns stopped on the bench's own check, because the held read of
 the 500 ohm cell left its normal read by 18 mV to 31 mV before sae. The third column's circuit (attempt 7 of the
