@@ -199,7 +199,8 @@ circuit as built and its measured figures.
        Sense timing over temperature sets out. Not built yet. The sense bench's settle_ns gives the earliest
        strobe at which the read would be settled, and the note on sense-path settling the changes measured so far
        (a keep-alive into ds and IB1 at 40 uA take the worst point from 51 ns to 39 ns on the schematic with the
-       drawn wiring)
+       drawn wiring, and with a 1:2 mirror and a strobe from an nfet threshold trip_settled is met at every point
+       and sense_settled at eight, though one intact cell then misreads)
      - the access bench (rows access_time and access_time_stretch, the stretch missed), and the sense bench's row
        sense_settled at every corner and both temperature ends, missed at all ten points with shares of 0.290 to
        0.932 (signoff sim of the sense bench on commit a0d4dd7, the same in the CI run on 2d94d08) and pending

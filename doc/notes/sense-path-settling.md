@@ -79,9 +79,39 @@ two legs of today's size differ in level by about 2% to 2.5% sigma (the mirror a
 spread contributors), as much as the window between a 95% and a fully settled node. Such a replica needs larger
 devices of its own, or a comparison within one leg.
 
+## A strobe from an nfet threshold
+
+The last column's circuit was run once more with the sae ramp's detector changed so that it trips when the ramp
+falls to about an nfet threshold, instead of one pfet threshold under vdd. Its swing is then vdd less that threshold,
+which grows at 125 C and at 1.98 V, the way the settling does, and a ramp side of 11.9 in place of 8 puts sae late
+enough at most points. The figures below come from these commands on attempt/settle-mirror-1to2-nfet-strobe
+(5ab7f7e):
+
+```
+signoff sim signoff/pistil_fuse.toml access sense --corner tt,ss,ff,sf,fs --schematic -j 8 --out build/att-n12
+signoff sim signoff/pistil_fuse.toml trip --corner ss --samples 8 --schematic -j 8 --out build/att-trip8
+signoff sim signoff/pistil_fuse.toml loop mirror --corner tt,ss,ff,sf,fs --schematic -j 8 --out build/att-loop
+```
+
+| Figure | Limit | Result |
+|---|---|---|
+| sense_settled | 0.95 | 0.929 to 0.992, missed at ff, 125 C and fs, 125 C (0.929 each) |
+| trip_settled | 2% | 0.23% to 0.98%, met at all ten points |
+| latch_decision | 3 ns | 1.37 ns at most |
+| access time | 40 ns | 28.2 ns to 36.2 ns, every read right |
+| trip spread, 8 samples | 0.0833 | 0.0266 at -40 C, 0.0231 at 125 C |
+| read_margin | 1 | 0 in sample 7 at ss, 1.60 V, -40 C, where the 500 ohm read gave 1 |
+| copy error | 1% | 0.794% at ss |
+| boost loop phase margin | 45 deg | 53.0 deg at ff |
+
+With the nodes settled, the strobed trip falls within 1% of the DC trip point and the spread to about half of the
+stretch figure, so the settled read is the way to both. This circuit is not a candidate as it stands, because an
+intact cell misread in one sample and its copy error and boost margin are close to their limits.
+
 ## Next steps
 
 The rows sense_settled and trip_settled, the stretch rows and the crossings' two misses stay open. The next design
-starts from the last column, brings its copy error back from 0.794%, and fires sae from a strobe that follows the
-sense path over temperature and the passives, within the 40 ns of access at ff, 1.98 V, 125 C. The drawn channel
+starts from the last column with the nfet-threshold strobe, finds why the 500 ohm read of sample 7 at ss, -40 C
+gave 1, brings the copy error back from 0.794% and the boost margin up from 53 deg, and settles the 500 ohm read at
+ff and fs, 125 C within the 40 ns of access. The drawn channel
 then follows, since these figures have its wiring only as capacitors to ground.
