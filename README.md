@@ -304,7 +304,9 @@ CI run, on commit d832eb9 (which runs the supply and model benches' batch ngspic
 every figure of the first again and took 135.9 CPU minutes (8007.0 s user, 147.6 s system) and 24 min 33 s. A fourth
 CI run, on commit 2d94d08, added the sense bench's ten runs (13.3 min), gave every earlier figure again and took
 135.0 CPU minutes (7941.5 s user, 155.7 s system) and 22 min 26 s, its other benches running faster than in the first
-run. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
+run. A fifth, on commit e59c2e9 (whose changes since the fourth are to documents), gave every figure of the fourth again and took 161.4 CPU
+minutes (9516.8 s user, 169.3 s system) and 25 min 40 s, its long benches up to 62% slower than in the fourth, so
+the budget now holds with 18.6 CPU minutes to spare on the larger figure. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
 of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
 
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
