@@ -377,6 +377,7 @@ the CI run on commit 2d94d08, which adds the sense bench.
 | total of the benches | | | | 258 min | 139.3 min | 130.0 min |
 
 The runs of the benches add up to 139.3 min of the 144.7 CPU minutes in the run on 00966eb, and to 130.0 min of
-the 135.0 in the run on 2d94d08. The rest is the planted faults (the model
+the 135.0 in the run on 2d94d08. The CI run on e59c2e9, with the same benches on a slower machine, took 161.4 CPU
+minutes (9516.8 s user, 169.3 s system), the largest of these runs and 18.6 under the budget. The rest is the planted faults (the model
 fault's five model runs most of it), the build (Magic and the stock flow) and the tests. CI prints both
 configurations' times, the ledger of its own run and its user and system time.
