@@ -1,7 +1,7 @@
-* blown fuse of the array benches: the poly strip is replaced by a bench resistor of exactly 5 kohm
+* blown fuse of the array benches: the poly strip is replaced by a bench resistor, 5 kohm unless the instance gives r
 
-.subckt blown_bit bl wl vss
-rblown bl fuse 5k
+.subckt blown_bit bl wl vss r=5k
+rblown bl fuse {r}
 * select device, a copy of the one in fuse_bit
 xsel fuse wl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 .ends blown_bit

@@ -48,10 +48,20 @@ foreach row [lsort -integer [dict keys $words]] {
 }
 append text ".ends fuse_array\n"
 
+# a real blown fuse can be far above 5 kohm, and the fuse node of such a cell is restored only through the fuse, so
+# the column's blown cells take these values in row order, the last standing for an open fuse
+set column_blown {5k 20k 100k 1meg 1g}
+
 append text "\n* column 0 of the pattern on its own, with the other seven select gates of each row as load\n"
 append text ".subckt fuse_column bl [join $wordlines] vss\n"
+set blown_count 0
 foreach row [lsort -integer [dict keys $words]] {
-    append text "xw${row}b0 bl wl$row vss [cell_of [dict get $words $row] 0]\n"
+    set cell [cell_of [dict get $words $row] 0]
+    if {$cell eq "blown_bit"} {
+        append cell " r=[lindex $column_blown [expr {$blown_count % [llength $column_blown]}]]"
+        incr blown_count
+    }
+    append text "xw${row}b0 bl wl$row vss $cell\n"
     foreach column {1 2 3 4 5 6 7} {
         append text "xw${row}b${column} vss wl$row vss fuse_bit\n"
     }
