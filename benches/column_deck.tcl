@@ -119,10 +119,12 @@ xwr wrb wr vdd vss wl_driver
 xswitch en vddmf vddmr vdd vss supply_switch
 xchannel bl wr rel kick track sae vclamp vcasp vlim pbias nbias en dout done vddmf vddmr snf snr vss vdd vss sense_channel
 
-* cell under test, a bench resistor in place of the strip and the select device of fuse_bit
+* cell under test, a bench resistor in place of the strip, and the select device and capacitor of fuse_bit
+* the capacitor joins the bitline ahead of vcell, so the cell current holds no displacement current
 vcell bl cell 0
 rfuse cell fuse {rfuse}
 xselect fuse wl0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcapacitor bl fuse sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * bitline wire and the 15 unselected cells of the column
 cwire_bl bl vss 0.15p

@@ -27,6 +27,7 @@ iinjectcg 0 cgmirror dc 0 ac 0
 * selected cell, 15 unselected cells and the bitline wire
 rcell bl cell {rcell}
 xselect cell wl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcapacitor bl cell sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcell1 bl 0 0 fuse_bit
 xcell2 bl 0 0 fuse_bit
 xcell3 bl 0 0 fuse_bit

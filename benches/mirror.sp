@@ -22,6 +22,7 @@ xchannel bl wr rel kick rel sae vclamp vcasp vlim pbias nbias en dout done vddmf
 * cell at the trip resistance, bitline wire, reference select gate on
 rcell bl cell 2000
 xselect cell wl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcapacitor bl cell sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 vwl wlin 0 {vdd}
 rwl wlin wl 1k
 rwr wlin wr 1k

@@ -61,6 +61,7 @@ vloadfuse loadfuse vss 0
 vcell bl cell 0
 rfuse cell fuse {rfuse}
 xselect fuse wl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcapacitor bl fuse sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xoff1 bl vss vss fuse_bit
 xoff2 bl vss vss fuse_bit
 xoff3 bl vss vss fuse_bit

@@ -114,6 +114,7 @@ xswitch_@ en vddmf_@ vddmr_@ vdd 0 supply_switch
 xchannel_@ bl_@ wr rel kick rel sae vclamp_@ vcasp_@ vlim_@ pbias_@ nbias_@ en dout_@ done_@ vddmf_@ vddmr_@ snf_@ snr_@ 0 vdd 0 @cell
 rcell_@ bl_@ cell_@ 2000
 xselect_@ cell_@ wl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcapacitor_@ bl_@ cell_@ sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 cbl_@ bl_@ 0 0.15p
 istep_@ bl_@ 0 pulse(0 %g %g 1n 1n %g 1)
 } $amplitude [lindex $edges 0] [expr {[lindex $edges 1] - [lindex $edges 0] - 1e-9}]]]
