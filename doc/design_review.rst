@@ -3,7 +3,8 @@ Design review
 
 The plan of pistil-fuse was reviewed before design work by reading it against the specification. Each finding
 below was worked through as a concrete case. The table keeps the failing case, its severity, the fix built into the
-circuits, and the bench or run that covers it. A second reading of the plan added the cases R1 to R3.
+circuits, and the bench or run that covers it. A second reading of the plan added the cases R1 to R3, and a run of
+the macro the case R4.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +106,11 @@ circuits, and the bench or run that covers it. A second reading of the plan adde
        slow-clock bench at 5 MHz at tt and at ss, 1.60 V, -40 C (row slow_clock_read); the sequencer bench's
        autoload at 5 MHz around the core model; the sequencer's transistors in an autoload at 5 MHz, recorded
        once outside sign-off (make autoload-5mhz)
+   * - R4
+     - Blown fuses of tens of kohm or more saw up to 0.43 V at wordline edges, from select-gate charge.
+     - high
+     - A 43 fF capacitor across each strip.
+     - column bench, blown cells 5 kohm to open (row fuse_voltage)
 
 Layout, logic and model
 -----------------------

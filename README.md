@@ -239,6 +239,7 @@ the schematic's 133.9 um.
 | fuse_core | Ports bl0 to bl7 and wl0 to wl15 added | the array is a bench netlist of its own, so that a blown bit can be a bench resistor |
 | bias_gen | The vclamp replica's 0.10 V is half IB1 in two res_high_po resistors in parallel and half a diode voltage divided by the same two resistors (W=16 L=0.5 diode fed by four pbias units) | IB1 times one resistor followed the resistor corner and temperature, and the bitline left 0.08 V to 0.12 V at two crossings (0.0746 V and 0.121 V); now 0.0903 V to 0.1096 V at the sign-off corners and every crossing (the record Bitline level over corners) |
 | autoload_seq | Port read_error added; a read_en while busy waits with its address; the reset is released through two flops; 27 flops (13 of control, 8 of data, 4 for the waiting address, 2 that release the reset) where the plan has about a dozen | a word whose reads all fail must be reported and the autoload must still end; a request during the autoload must not be lost; the transistors leak 0.22 uA at ff, 1.98 V, 125 C with the clock stopped (make sequencer-spice on 9830391), a tenth of the 2 uA that the plan gives the sequencer; rst_n comes from the chip's power-on reset, asynchronous to clk |
+| fuse_bit | A sky130_fd_pr__cap_mim_m3_1 of 4.5 um square (about 43 fF) across the strip, and the same capacitor in every bench cell that stands a resistor in for the strip | at each wordline edge the select gate couples charge into the fuse node, which a blown fuse of tens of kohm or more cannot restore, and without the capacitor an open fuse saw 0.434 V at ff, 1.98 V, -40 C |
 
 ## Running it
 
