@@ -67,7 +67,7 @@ corner named with a temperature is that corner's process and supply at the tempe
 | fuse_voltage | 0.25 V | 0.138 V at ss, 125 C | drawn channel, other blocks schematic | met |
 | powerdown_current, sequencer included | 5 uA | 2.28 uA at ff (macro 1.82 uA, sequencer 0.46 uA) | the same, with the sequencer's transistors | met |
 | read_current | 5 mA | 1.69 mA at tt (sequencer 16 uA of it) | the same | met |
-| copy_error | 1% | 0.353% at ff | drawn channel | met |
+| copy_error, mirror copy error at the trip current, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% at ff | drawn channel | met |
 | read_margin | 1 | 1 in all 80 samples | drawn channel, other blocks schematic | met |
 | trip_spread, sigma/mean | 0.0833 | 0.0630 at 125 C, 0.0629 at -40 C | drawn channel, other blocks schematic | met |
 | trip_spread_stretch | 0.05 | 0.0630 at 125 C | drawn channel, other blocks schematic | missed, stretch |

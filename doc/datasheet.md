@@ -87,7 +87,7 @@ sequencer as the transistors of its routed netlist. Every row that CI runs gives
 | Highest voltage across any fuse | 0.25 V | 0.138 V | ss, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
 | Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.69 mA | tt | drawn channel, other blocks schematic, sequencer as transistors | CI, 2d94d08 |
 | Power-down current, sequencer included | 5 uA | 2.28 uA (macro 1.82 uA, sequencer 0.46 uA) | ff | drawn channel, other blocks schematic, sequencer as transistors | CI, 2d94d08 |
-| Mirror copy error, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | drawn channel | CI, 2d94d08 |
+| Mirror copy error at the trip current, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | drawn channel | CI, 2d94d08 |
 | 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
 | Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0630, stretch missed | ss, 1.60 V, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
 | Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.4 ns, stretch missed | ss, -40 C | drawn channel, other blocks schematic | CI, 2d94d08 |
