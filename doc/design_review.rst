@@ -208,9 +208,8 @@ circuit as built and its measured figures.
        drawn wiring, and with a 1:2 mirror and a strobe from an nfet threshold trip_settled is met at every point
        and sense_settled at eight, though one intact cell then misreads)
      - the access bench (rows access_time and access_time_stretch, the stretch missed), and the sense bench's row
-       sense_settled at every corner and both temperature ends, missed at all ten points with shares of 0.290 to
-       0.932 (signoff sim of the sense bench on commit a0d4dd7, the same in the CI run on 2d94d08) and pending
-       until the new sense timing
+       sense_settled at every corner and both temperature ends, missed at all ten points with shares of 0.286 to
+       0.926 in the CI run on c8d9b62, and pending until the new sense timing
    * - Q2
      - A settled share of the sense-node difference is 0/0 for a cell at the trip point, and a read allowed to
        time out near balance would fail the trip search, which gives a sample no figure when any read ends
@@ -220,8 +219,8 @@ circuit as built and its measured figures.
        trip without mismatch within 2% of the DC trip point of the same circuit. Every read of any resistance must
        end with dvalid, and the latch must decide within 3 ns of sae at 1 mV.
      - the sense bench's rows sense_settled, trip_settled and latch_decision at every corner and both
-       temperature ends (signoff sim on commit a0d4dd7): trip_settled is missed at nine points with 0.66% to
-       10.34%, and latch_decision is met with 1.19 ns to 2.15 ns. The trip search with 40 samples at the
+       temperature ends (CI run on c8d9b62): trip_settled is missed at nine points with 0.19% to 11.17%, and
+       latch_decision is met with 1.19 ns to 2.14 ns. The trip search with 40 samples at the
        crossings of the passives runs in make crossings, which lists every sample without a figure as a miss. On
        commit b05c7e0 it gave 7 such samples at ss with low passives, 1.60 V, 125 C, and a spread of 0.0860 at
        -40 C (the Crossings document)
@@ -233,7 +232,8 @@ circuit as built and its measured figures.
        levers used, and the comparison of each changed deck at every point, are in the README's section
        Simulation time.
      - CI log: GNU time's user plus system time of the whole run, printed at its end (144.7, 162.6 and 135.9 CPU
-       minutes in the CI runs on commits 00966eb, ffd5977 and d832eb9, and 135.0 on 2d94d08 with the sense bench), and the README's ledger
+       minutes in the CI runs on commits 00966eb, ffd5977 and d832eb9, and 135.0 on 2d94d08 with the sense bench; 287.4
+       on c8d9b62 on a slower machine, over the budget and pending), and the README's ledger
    * - Q4
      - A blown bit drawn as a bench resistor with a copy of the select device has no bitline or wordline segment,
        so a bitline with blown bits extracts in pieces and LVS fails. Keeping the drawn strip and adding the

@@ -46,11 +46,13 @@ corner and gives the records that are too long to simulate. The reference manual
 
 ## Results
 
-Every figure below is from the CI run on commit 2d94d08 on a clean clone, `signoff run signoff/pistil_fuse.toml` and
+Every figure below is from the CI run on commit c8d9b62 on a clean clone, `signoff run signoff/pistil_fuse.toml` and
 `signoff run signoff/sense_channel.toml`. The drawn channel's configuration ends with SIGNOFF PASS. The macro's ends
 with SIGNOFF OPEN, because its rows sense_settled and trip_settled are missed and stand in `signoff/pending`: the
-read does not yet compare settled sense nodes, so the macro is not signed off. Every figure that this run shares with
-the CI run on commit 00966eb is the same to the last digit. Every bench that holds the sense
+read does not yet compare settled sense nodes, so the macro is not signed off. That commit puts a capacitor across
+the strip of every fuse_bit and gives the column bench blown cells of 5 kohm, 20 kohm, 100 kohm, 1 Mohm and an open
+fuse (1 Gohm). The currents, the copy error, the boost loop's margin, the sequencer and the flow give the figures of
+the CI run on commit 2d94d08, before it, to the digits given here. Every bench that holds the sense
 channel simulates the drawn channel, extracted for capacitance, with the other blocks as their schematics, so
 signoff's own table says "met on the schematic" for those rows. The loop bench breaks the loops at cell ports and so
 runs on the schematic leaves. The array bench drives the core from its ports with the sequencer's timing, and the
@@ -64,28 +66,28 @@ corner named with a temperature is that corner's process and supply at the tempe
 | autoload_typical, the autoload through the sequencer (own row) | 0 | 0 at tt | the same, with the sequencer's transistors | met |
 | autoload_slow, the same (own row) | 0 | 0 at ss, 1.60 V, -40 C | the same | met |
 | autoload_fast, the same (own row) | 0 | 0 at ff, 1.60 V, 125 C | the same | met |
-| fuse_voltage | 0.25 V | 0.138 V at ss, 125 C | drawn channel, other blocks schematic | met |
+| fuse_voltage, blown cells of 5 kohm, 20 kohm, 100 kohm, 1 Mohm and open | 0.25 V | 0.191 V at ff, -40 C, on the open fuse | drawn channel, other blocks schematic | met |
 | powerdown_current, sequencer included | 5 uA | 2.28 uA at ff (macro 1.82 uA, sequencer 0.46 uA) | the same, with the sequencer's transistors | met |
 | read_current | 5 mA | 1.69 mA at tt (sequencer 16 uA of it) | the same | met |
 | copy_error, mirror copy error at the trip current, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% at ff | drawn channel | met |
 | read_margin | 1 | 1 in all 80 samples | drawn channel, other blocks schematic | met |
-| trip_spread, sigma/mean | 0.0833 | 0.0630 at 125 C, 0.0629 at -40 C | drawn channel, other blocks schematic | met |
-| trip_spread_stretch | 0.05 | 0.0630 at 125 C | drawn channel, other blocks schematic | missed, stretch |
-| access_time | 40 ns | 27.4 ns at ss, -40 C | drawn channel, other blocks schematic | met |
-| access_time_stretch | 20 ns | 27.4 ns, missed at nine of ten points | drawn channel, other blocks schematic | missed, stretch |
-| sense_settled, share of the settled sense-node difference at sae, 500 ohm and 5 kohm (own row) | 0.95 | 0.290 at ff, 125 C, missed at all ten points | drawn channel, other blocks schematic | missed, pending |
-| trip_settled, strobed trip against the DC trip of the held read state (own row) | 2% | 10.34% at sf, 125 C, missed at nine points | drawn channel, other blocks schematic | missed, pending |
-| latch_decision, sae to done at 1 mV (own row) | 3 ns | 2.15 ns at fs, 125 C | drawn channel, other blocks schematic | met |
-| fvf_stability, phase margin | 45 deg | 71.8 deg at ss | schematic leaves | met |
+| trip_spread, sigma/mean | 0.0833 | 0.0636 at 125 C, 0.0627 at -40 C | drawn channel, other blocks schematic | met |
+| trip_spread_stretch | 0.05 | 0.0636 at 125 C | drawn channel, other blocks schematic | missed, stretch |
+| access_time | 40 ns | 27.3 ns at ss, -40 C | drawn channel, other blocks schematic | met |
+| access_time_stretch | 20 ns | 27.3 ns, missed at nine of ten points | drawn channel, other blocks schematic | missed, stretch |
+| sense_settled, share of the settled sense-node difference at sae, 500 ohm and 5 kohm (own row) | 0.95 | 0.286 at ff, 125 C, missed at all ten points | drawn channel, other blocks schematic | missed, pending |
+| trip_settled, strobed trip against the DC trip of the held read state (own row) | 2% | 11.17% at sf, 125 C, missed at nine points | drawn channel, other blocks schematic | missed, pending |
+| latch_decision, sae to done at 1 mV (own row) | 3 ns | 2.14 ns at ss, 125 C | drawn channel, other blocks schematic | met |
+| fvf_stability, phase margin | 45 deg | 71.0 deg at ss | schematic leaves | met |
 | boost_stability, phase margin | 45 deg | 66.5 deg at tt | schematic leaves | met |
-| model_agreement | 10% | 3.67% at ff (model 1921 ohm, transistors 1995 ohm) | model, and drawn channel with other blocks schematic | met |
+| model_agreement | 10% | 4.02% at ff (model 1930 ohm, transistors 2011 ohm) | model, and drawn channel with other blocks schematic | met |
 | sequencer_bench, failures | 0 | 0 (RTL and routed netlist, 671 checks each) | Icarus, around the core model | met |
 | sequencer_reset, unknown outputs | 0 | 0 (release at four clock phases) | Icarus, RTL and routed netlist | met |
 | flow_violations | 0 | 0 | stock flow | met |
 | slack_slow, 5% derate | 0 ns | 0.115 ns (hold) | routed netlist | met |
 | slack_fast, 5% derate | 0 ns | 0.099 ns (hold) | routed netlist | met |
 | slow_clock_read, bits misread at 5 MHz (own row) | 0 | 0 at tt and ss | drawn channel, other blocks schematic | met |
-| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 45.8 ns at ff | drawn channel beside the schematic channel | met |
+| sense_step_settling, 1% after a 5 uA step (own row) | 50 ns | 45.7 ns at ff | drawn channel beside the schematic channel | met |
 | sense_step_overshoot (own row) | 10% | 0.15% at ss | the same | met |
 | channel_read_margin, drawn channel alone | 1 | 1 at all ten points | drawn channel, other blocks schematic | met |
 
@@ -101,7 +103,7 @@ the schematic where the layout has 16.3 um, which moves the model's trip_resisto
 tt) by model_agreement, early_sample (the sequencer taking each word one edge early) by sequencer_bench, and
 crossed_copy_drain (layout) by the drawn channel's configuration. The stretch rows are missed and stay in
 `signoff/pending` with their figures and three recorded attempts each (the records Access time stretch and Trip
-spread stretch in `doc/attempts/`). The sense bench's earliest settled strobe is 33.4 ns to 53.7 ns after the read
+spread stretch in `doc/attempts/`). The sense bench's earliest settled strobe is 33.4 ns to 53.6 ns after the read
 edge, against sae at about 20 ns, and the Datasheet's section Sense timing gives it at every point. The note on
 sense-path settling gives the changes measured towards a settled read. The sequencer's autoload at 5 MHz, as transistors with the macro, read all 16
 words right (`make autoload-5mhz` on commit 70e6d5c, before the reset synchroniser, 16 min on one core). The drawn
@@ -288,8 +290,9 @@ make crossings
 The sign-off command `signoff` must be installed on the machine, with ngspice, Tcl, Icarus Verilog, Yosys, OpenROAD
 and its flow scripts, and the SKY130 kit under `$PDK_ROOT`. It is the project's sign-off: only a run whose last line
 is `SIGNOFF PASS` is signed off. `signoff/pending` lists what is still open: the two stretch rows that are missed,
-the rows sense_settled and trip_settled, which wait for a read on settled sense nodes, and the two misses of the
-trip search at the crossings of the passives.
+the rows sense_settled and trip_settled, which wait for a read on settled sense nodes, the two misses of the trip
+search at the crossings of the passives, and the CPU budget of the CI run, missed on the machine of the last run
+(section Simulation time).
 
 ## Simulation time
 
@@ -309,6 +312,16 @@ run. A fifth, on commit e59c2e9 (whose changes since the fourth are to documents
 minutes (9516.8 s user, 169.3 s system) and 25 min 40 s, its long benches up to 62% slower than in the fourth, so
 the budget now holds with 18.6 CPU minutes to spare on the larger figure. Before the changes below, `signoff run signoff/pistil_fuse.toml -j 6`
 of commit 4285852 alone took 224.5 CPU minutes (13330 s user, 141 s system) on the same machine.
+
+The CI run on commit c8d9b62, which adds the capacitor in fuse_bit and the column bench's blown cells above 5 kohm,
+took 287.4 CPU minutes (17006.9 s user, 238.9 s system) and 46 min 25 s on 8 cores, 107.4 over the budget. The
+budget is therefore missed on the machine of that run and stands in `signoff/pending`. Its benches took 1.5 to 3.0
+times their time in the run on 2d94d08. On the three benches compared, the change costs little of that. Run side by
+side on the same machine, the parent commit e2d6078 and commit b9186e3 (the circuit of c8d9b62) took 110 s and 117 s
+for the access bench at tt, -40 C, 202 s and 206 s for the column bench at tt, -40 C and 18 s and 19 s for the step
+bench at tt (`signoff sim`, wall time, six runs at once). The parent's column run thus took three times the 68 s
+that a column run took in the run on 2d94d08. On two cores of this speed the whole run would take about 144 minutes,
+over CI's 120.
 
 Every transient bench states its largest time step and simulates only its 200 ns wake, its reads and the windows of
 its figures. A step was chosen against a run of the same bench at the print step of 0.1 ns, at every point that
@@ -357,28 +370,30 @@ devices at every step of the macro's run.
 The ledger gives the run time of each bench, summed over its runs from the logs by `tclsh scripts/bench_times.tcl`.
 That is the wall time of each single-threaded ngspice run, which equals its CPU time when no run waits for a core, as
 in a CI run on a machine with nothing else on it. Sequencer is the CI run on commit 884b7d2, Budget the CI run on
-commit 00966eb, after the changes above, the reset synchroniser and the removal of the rel track, and Sense timing
-the CI run on commit 2d94d08, which adds the sense bench.
+commit 00966eb, after the changes above, the reset synchroniser and the removal of the rel track, Sense timing the
+CI run on commit 2d94d08, which adds the sense bench, and Fuse capacitor the CI run on commit c8d9b62 on a slower
+machine.
 
-| Bench | Runs | Simulated time of a run | Largest step | Sequencer | Budget | Sense timing |
-|---|---|---|---|---|---|---|
-| array | 11 | 1058 ns (1110 ns with the sequencer) | 0.3 ns, bypass | 89 min | 31.6 min | 29.2 min |
-| autoload | 3 | up to 1206 ns | 0.3 ns, bypass | in the array | 17.2 min | 16.7 min |
-| trip | 80 | two reads of 252 ns, then 4 to 11 (5.7 on average) of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 68 min | 39.2 min | 30.3 min |
-| supply | 5 | 101 ns and 157 ns of the macro, about 1381 ns of the sequencer alone | 0.3 ns, bypass but for the macro's power-down | 48 min | 14.8 min | 11.5 min |
-| column | 10 | 1060 ns | 0.1 ns, bypass | 23 min | 15.6 min | 11.4 min |
-| access | 10 | 310 ns | 0.2 ns | 20 min | 12.4 min | 9.8 min |
-| model | 5 | block simulations, one trip search without margin reads and four column reads | | 5.8 min | 2.9 min | 2.6 min |
-| slowclock | 2 | 610 ns | 0.5 ns, bypass | 2.1 min | 1.6 min | 1.5 min |
-| step | 5 | 450 ns | 0.1 ns | 39 s | 45 s | 45 s |
-| loop, mirror | 10 | ac and dc | | 28 s | 36 s | 30 s |
-| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | 2 s | 2 s | 2 s |
-| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.8 min | 2.6 min | 2.6 min |
-| sense | 10 | two first reads after a wake, their held reads to 350 ns past the strobe, a trip search without the margin reads, a dc sweep and two latch reads | 0.2 ns, trip search 0.1 ns | | | 13.3 min |
-| total of the benches | | | | 258 min | 139.3 min | 130.0 min |
+| Bench | Runs | Simulated time of a run | Largest step | Sequencer | Budget | Sense timing | Fuse capacitor |
+|---|---|---|---|---|---|---|---|
+| array | 11 | 1058 ns (1110 ns with the sequencer) | 0.3 ns, bypass | 89 min | 31.6 min | 29.2 min | 51.3 min |
+| autoload | 3 | up to 1206 ns | 0.3 ns, bypass | in the array | 17.2 min | 16.7 min | 33.8 min |
+| trip | 80 | two reads of 252 ns, then 4 to 11 (5.7 on average) of up to 50 ns | 0.1 ns, margin reads 0.3 ns | 68 min | 39.2 min | 30.3 min | 61.5 min |
+| supply | 5 | 101 ns and 157 ns of the macro, about 1381 ns of the sequencer alone | 0.3 ns, bypass but for the macro's power-down | 48 min | 14.8 min | 11.5 min | 23.8 min |
+| column | 10 | 1060 ns | 0.1 ns, bypass | 23 min | 15.6 min | 11.4 min | 32.6 min |
+| access | 10 | 310 ns | 0.2 ns | 20 min | 12.4 min | 9.8 min | 16.6 min |
+| model | 5 | block simulations, one trip search without margin reads and four column reads | | 5.8 min | 2.9 min | 2.6 min | 6.3 min |
+| slowclock | 2 | 610 ns | 0.5 ns, bypass | 2.1 min | 1.6 min | 1.5 min | 3.0 min |
+| step | 5 | 450 ns | 0.1 ns | 39 s | 45 s | 45 s | 109 s |
+| loop, mirror | 10 | ac and dc | | 28 s | 36 s | 30 s | 45 s |
+| sequencer, flow | 2 | Icarus, and OpenSTA on the routed sequencer | | 2 s | 2 s | 2 s | 3 s |
+| channel (its own configuration) | 10 | two reads of 252 ns | 0.3 ns | 3.8 min | 2.6 min | 2.6 min | 7.8 min |
+| sense | 10 | two first reads after a wake, their held reads to 350 ns past the strobe, a trip search without the margin reads, a dc sweep and two latch reads | 0.2 ns, trip search 0.1 ns | | | 13.3 min | 38.7 min |
+| total of the benches | | | | 258 min | 139.3 min | 130.0 min | 277.8 min |
 
-The runs of the benches add up to 139.3 min of the 144.7 CPU minutes in the run on 00966eb, and to 130.0 min of
-the 135.0 in the run on 2d94d08. The CI run on e59c2e9, with the same benches on a slower machine, took 161.4 CPU
-minutes (9516.8 s user, 169.3 s system), the largest of these runs and 18.6 under the budget. The rest is the planted faults (the model
-fault's five model runs most of it), the build (Magic and the stock flow) and the tests. CI prints both
+The runs of the benches add up to 139.3 min of the 144.7 CPU minutes in the run on 00966eb, to 130.0 min of
+the 135.0 in the run on 2d94d08, and to 277.8 min of the 287.4 in the run on c8d9b62. The CI run on e59c2e9, with
+the same benches on a slower machine, took 161.4 CPU minutes (9516.8 s user, 169.3 s system), 18.6 under the budget,
+and the run on c8d9b62 is the largest of these runs. The rest is the planted faults (the model fault's five model
+runs most of it), the build (Magic and the stock flow) and the tests. CI prints both
 configurations' times, the ledger of its own run and its user and system time.

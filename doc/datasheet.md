@@ -69,7 +69,7 @@ and over 40 fixed-seed mismatch samples at each temperature where the row has sa
 sense channel as drawn, extracted for capacitance, with every other block as its schematic. The pattern rows drive
 the core from its ports with the sequencer's timing, and the autoload rows and the supply current hold the
 sequencer as the transistors of its routed netlist. Every row that CI runs gives the figure of the CI run on commit
-2d94d08, whose figures for the rows that it shares with the CI run on 00966eb are the same to the last digit.
+c8d9b62.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -81,30 +81,30 @@ sequencer as the transistors of its routed netlist. Every row that CI runs gives
 
 | Parameter | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Bits misread in the 128-bit pattern | 0 | 0 | tt | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Bits misread in the 128-bit pattern at 1.60 V | 0 | 0 | every corner, -40 C and 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Bits misread or not presented in the autoload through the sequencer | 0 | 0 | tt; ss, 1.60 V, -40 C; ff, 1.60 V, 125 C | drawn channel, other blocks schematic, sequencer as transistors | CI, 2d94d08 |
-| Highest voltage across any fuse | 0.25 V | 0.138 V | ss, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.69 mA | tt | drawn channel, other blocks schematic, sequencer as transistors | CI, 2d94d08 |
-| Power-down current, sequencer included | 5 uA | 2.28 uA (macro 1.82 uA, sequencer 0.46 uA) | ff | drawn channel, other blocks schematic, sequencer as transistors | CI, 2d94d08 |
-| Mirror copy error at the trip current, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | drawn channel | CI, 2d94d08 |
-| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0630, stretch missed | ss, 1.60 V, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.4 ns, stretch missed | ss, -40 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Sense-node difference at sae over its settled value, 500 ohm and 5 kohm, first read after a wake | 0.95 or more | 0.290, not met at any point | ff, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Strobed trip resistance without mismatch against the DC trip point of the held read state | 2% | 10.34%, not met at nine points | sf, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Latch decision, sae to done, 1 mV between the settled sense nodes | 3 ns | 2.15 ns | fs, 125 C | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Clamp loop phase margin | 45 deg | 71.8 deg | ss | schematic | CI, 2d94d08 |
-| Boost loop phase margin | 45 deg | 66.5 deg | tt | schematic | CI, 2d94d08 |
-| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 45.8 ns | ff | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Sense-node overshoot after the same step | 10% | 0.15% | ss | drawn channel, other blocks schematic | CI, 2d94d08 |
-| Trip resistance, model against transistors | 10% | 3.67% (model 1921 ohm, transistors 1995 ohm) | ff | model, and drawn channel, other blocks schematic | CI, 2d94d08 |
-| Sequencer bench failures, on the RTL and on the routed netlist | 0 | 0 | | model of the core | CI, 2d94d08 |
-| Sequencer outputs unknown after reset, released at four clock phases | 0 | 0 | | RTL and routed netlist | CI, 2d94d08 |
-| Sequencer routing and antenna violations | 0 | 0 | | stock flow | CI, 2d94d08 |
-| Sequencer slack, worst of setup and hold, 5% derate | 0 ns | 0.115 ns (slow), 0.099 ns (fast) | hold | routed netlist | CI, 2d94d08 |
-| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.52 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, 1c72875 |
+| Bits misread in the 128-bit pattern | 0 | 0 | tt | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Bits misread in the 128-bit pattern at 1.60 V | 0 | 0 | every corner, -40 C and 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Bits misread or not presented in the autoload through the sequencer | 0 | 0 | tt; ss, 1.60 V, -40 C; ff, 1.60 V, 125 C | drawn channel, other blocks schematic, sequencer as transistors | CI, c8d9b62 |
+| Highest voltage across any fuse, blown fuses of 5 kohm, 20 kohm, 100 kohm, 1 Mohm and open | 0.25 V | 0.191 V, on the open fuse | ff, -40 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Read current, all eight bits intact, 20 MHz, sequencer included | 5 mA | 1.69 mA | tt | drawn channel, other blocks schematic, sequencer as transistors | CI, c8d9b62 |
+| Power-down current, sequencer included | 5 uA | 2.28 uA (macro 1.82 uA, sequencer 0.46 uA) | ff | drawn channel, other blocks schematic, sequencer as transistors | CI, c8d9b62 |
+| Mirror copy error at the trip current, sense node 0.45 V to vdd-0.45 V | 1% | 0.353% | ff, 1.60 V | drawn channel | CI, c8d9b62 |
+| 500 ohm reads 0 and 5 kohm reads 1, before trim | every sample | all 80 samples | ss, 1.60 V, -40 C and 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Trip resistance, sigma over mean | 0.0833 (stretch 0.05) | 0.0636, stretch missed | ss, 1.60 V, 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Access time, clock edge to dvalid | 40 ns (stretch 20 ns) | 27.3 ns, stretch missed | ss, -40 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Sense-node difference at sae over its settled value, 500 ohm and 5 kohm, first read after a wake | 0.95 or more | 0.286, not met at any point | ff, 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Strobed trip resistance without mismatch against the DC trip point of the held read state | 2% | 11.17%, not met at nine points | sf, 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Latch decision, sae to done, 1 mV between the settled sense nodes | 3 ns | 2.14 ns | ss, 125 C | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Clamp loop phase margin | 45 deg | 71.0 deg | ss | schematic | CI, c8d9b62 |
+| Boost loop phase margin | 45 deg | 66.5 deg | tt | schematic | CI, c8d9b62 |
+| Bits misread, each word taken at the next edge of a 5 MHz clock | 0 | 0 | tt and ss | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Sense-node settling to 1% after a 5 uA step of cell current | 50 ns | 45.7 ns | ff | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Sense-node overshoot after the same step | 10% | 0.15% | ss | drawn channel, other blocks schematic | CI, c8d9b62 |
+| Trip resistance, model against transistors | 10% | 4.02% (model 1930 ohm, transistors 2011 ohm) | ff | model, and drawn channel, other blocks schematic | CI, c8d9b62 |
+| Sequencer bench failures, on the RTL and on the routed netlist | 0 | 0 | | model of the core | CI, c8d9b62 |
+| Sequencer outputs unknown after reset, released at four clock phases | 0 | 0 | | RTL and routed netlist | CI, c8d9b62 |
+| Sequencer routing and antenna violations | 0 | 0 | | stock flow | CI, c8d9b62 |
+| Sequencer slack, worst of setup and hold, 5% derate | 0 ns | 0.115 ns (slow), 0.099 ns (fast) | hold | routed netlist | CI, c8d9b62 |
+| Sense-node noise at the trip current | | 1.48 mV rms in the band, 2.52 mV rms to 10 GHz | ss, 1.60 V, -40 C and 125 C | schematic | `make noise`, b9186e3 |
 
 The loop bench breaks both loops at cell ports, so its margins are taken on the schematic leaves. The step rows
 close the same loops on the drawn channel. The power-down current is the sum of two settled figures from two runs of the
@@ -190,21 +190,21 @@ sae fires from a ramp biased from iref, about 20 ns after the read edge. The sen
 gives the share of the settled difference at sae, the earliest strobe after the edge from which both shares stay at
 0.95 or more, the strobed trip against the DC trip point of the held read state, and the latch decision on 1 mV.
 The read does not yet compare settled sense nodes, so the share and the trip rows of the characteristics
-above are not met. The figures are from the CI run on 2d94d08, on the drawn channel with the other
+above are not met. The figures are from the CI run on c8d9b62, on the drawn channel with the other
 blocks as schematics.
 
 | Corner | Temperature | Share at sae, 500 ohm | Share at sae, 5 kohm | Earliest settled strobe after the edge | Strobed trip | DC trip | Trip error | Latch, 1 mV |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V | -40 C | 0.909 | 0.788 | 33.5 ns | 1917 ohm | 1985 ohm | 3.43% | 1.39 ns |
-| tt, 1.80 V | 125 C | 0.796 | 0.427 | 42.8 ns | 2327 ohm | 2176 ohm | 6.93% | 1.76 ns |
-| ss, 1.60 V | -40 C | 0.964 | 0.816 | 41.0 ns | 2131 ohm | 2254 ohm | 5.44% | 2.10 ns |
-| ss, 1.60 V | 125 C | 1.210 | 0.578 | 48.9 ns | 2661 ohm | 2473 ohm | 7.58% | 2.14 ns |
-| ff, 1.98 V | -40 C | 0.708 | 0.711 | 33.4 ns | 1735 ohm | 1699 ohm | 2.10% | 1.19 ns |
-| ff, 1.98 V | 125 C | 0.434 | 0.290 | 53.7 ns | 1994 ohm | 1866 ohm | 6.92% | 1.67 ns |
-| sf, 1.60 V | -40 C | 1.043 | 0.932 | 38.3 ns | 2131 ohm | 1988 ohm | 7.17% | 2.01 ns |
-| sf, 1.60 V | 125 C | 0.959 | 0.338 | 44.8 ns | 2405 ohm | 2180 ohm | 10.34% | 1.95 ns |
-| fs, 1.60 V | -40 C | 0.940 | 0.702 | 41.7 ns | 1979 ohm | 1992 ohm | 0.66% | 1.81 ns |
-| fs, 1.60 V | 125 C | 0.795 | 0.391 | 46.6 ns | 2264 ohm | 2186 ohm | 3.60% | 2.15 ns |
+| tt, 1.80 V | -40 C | 0.909 | 0.784 | 33.5 ns | 1924 ohm | 1985 ohm | 3.07% | 1.39 ns |
+| tt, 1.80 V | 125 C | 0.797 | 0.422 | 42.8 ns | 2352 ohm | 2176 ohm | 8.11% | 1.76 ns |
+| ss, 1.60 V | -40 C | 0.965 | 0.813 | 40.9 ns | 2143 ohm | 2254 ohm | 4.94% | 2.10 ns |
+| ss, 1.60 V | 125 C | 1.211 | 0.565 | 48.9 ns | 2686 ohm | 2473 ohm | 8.60% | 2.14 ns |
+| ff, 1.98 V | -40 C | 0.709 | 0.707 | 33.4 ns | 1743 ohm | 1699 ohm | 2.58% | 1.19 ns |
+| ff, 1.98 V | 125 C | 0.434 | 0.286 | 53.6 ns | 2011 ohm | 1866 ohm | 7.80% | 1.67 ns |
+| sf, 1.60 V | -40 C | 1.043 | 0.925 | 38.3 ns | 2146 ohm | 1988 ohm | 7.95% | 2.01 ns |
+| sf, 1.60 V | 125 C | 0.960 | 0.336 | 44.8 ns | 2423 ohm | 2180 ohm | 11.17% | 1.95 ns |
+| fs, 1.60 V | -40 C | 0.941 | 0.697 | 41.7 ns | 1988 ohm | 1992 ohm | 0.19% | 1.81 ns |
+| fs, 1.60 V | 125 C | 0.796 | 0.381 | 46.6 ns | 2282 ohm | 2186 ohm | 4.39% | 2.12 ns |
 
 A share above 1 comes from a difference that overshoots its settled value while the nodes rise. The 500 ohm read
 sets the earliest settled strobe at every point, because its sense node creeps up to its clipped level. The strobed
@@ -243,7 +243,7 @@ which the trip bench's samples spread:
 ![Trip resistance from the model](model_trip.png)
 
 The drawn sense channel, one column of the eight, 80 um by 196 um, with the legs above the compare part (`make plot`
-on commit 00966eb, the layout of every run since). It passes DRC and LVS in the CI run on 2d94d08:
+on commit 00966eb, the layout of every run since). It passes DRC and LVS in the CI run on c8d9b62:
 
 ![Sense channel layout](sense_channel_layout.png)
 
@@ -258,8 +258,8 @@ v(snf, snr). The 64 kohm loads, the trip resistor and the fuse resistor each mak
 reference and the supply are ideal sources and make none.
 
 The band runs from 1 Hz to the bandwidth of the sense-node difference for a change of cell current, where it is 3 dB
-down. A single pole there settles to 1% in 23 ns at tt and 16 ns at ss, -40 C, close to the schematic channel's step
-settling in the CI run (23.6 ns and 19.9 ns). This is the band in which the sense nodes follow the cell. The read has
+down. A single pole there settles to 1% in 22 ns at tt and 16 ns at ss, -40 C, close to the schematic channel's step
+settling in the CI run on c8d9b62 (23.4 ns and 19.7 ns). This is the band in which the sense nodes follow the cell. The read has
 no auto-zero, and slow noise acts as an offset of the read, which is why the band starts at 1 Hz. Each decade below 1
 Hz would add about 0.13 mV in quadrature at tt. The latch resolves in about 2 ns and also sees the sense nodes' noise
 above the band, and the integral to 10 GHz is given as the bound.
@@ -267,17 +267,17 @@ above the band, and the integral to 10 GHz is given as the bound.
 | Figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | ss, 1.60 V, 125 C |
 |---|---|---|---|
 | DC trip resistance, select device included | 2047 ohm | 2254 ohm | 2473 ohm |
-| Sense-node bandwidth | 32.4 MHz | 46.1 MHz | 25.8 MHz |
+| Sense-node bandwidth | 32.7 MHz | 46.7 MHz | 26.1 MHz |
 | Noise of v(snf, snr), 1 Hz to the bandwidth | 1.30 mV rms | 1.48 mV rms | 1.46 mV rms |
 | Noise of v(snf, snr), 1 Hz to 10 GHz | 2.37 mV rms | 2.27 mV rms | 2.52 mV rms |
 | The same as trip resistance, in the band and to 10 GHz | 3.5 ohm, 6.3 ohm | 4.3 ohm, 6.6 ohm | 4.6 ohm, 7.8 ohm |
 | Sense-node difference with a 500 ohm fuse | +742 mV | +443 mV | +544 mV |
 | Sense-node difference with a 5 kohm fuse | -460 mV | -433 mV | -408 mV |
 
-The DC trip point is not the trip bench's, whose means of 2174 ohm at -40 C and 2698 ohm at 125 C come from reads
-strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is about
+The DC trip point is not the trip bench's, whose means of 2163 ohm at -40 C and 2672 ohm at 125 C in the CI run on
+c8d9b62 come from reads strobed by the timer on the drawn channel under mismatch. The smallest sense-node difference at a read point is about
 160 times the wide-band noise. Referred to the trip resistance, the noise is under 8 ohm rms against a mismatch sigma
-of 142 ohm at -40 C and 192 ohm at 125 C, and it adds less than 0.2% to the trip spread. The loads, the trip resistor
+of 136 ohm at -40 C and 170 ohm at 125 C, and it adds less than 0.2% to the trip spread. The loads, the trip resistor
 and the fuse contribute 0.26 mV, 0.22 mV and 0.22 mV of the 1.30 mV at tt, and the transistors most of the rest. The
-figures are from `make noise` on commit 1c72875, on the schematic channel. The ss runs take the kit's ss section with
+figures are from `make noise` on commit b9186e3, on the schematic channel. The ss runs take the kit's ss section with
 the high resistor and capacitor parameters, as the sign-off corner does.

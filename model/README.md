@@ -80,16 +80,19 @@ fractions and a fourth with sae held low, and a bisection of the model in Icarus
 resistance, select device included, and trip_error_pct. The block deck uses the leaf schematics, while the trip
 search and the reads run the drawn channel.
 
-Results of the CI run on commit 00966eb, with the time of each run from its log (single-threaded, beside the other
-benches of the sign-off):
+Results of the CI run on commit c8d9b62, with the time of each run from its log (single-threaded, beside the other
+benches of the sign-off, on a machine that ran the benches 1.5 to 3 times as long as the runs before it):
 
 | Corner | Transistors (ohm) | Model (ohm) | trip_error_pct | Run time |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 2168.3 | 2140.1 | 1.30 | 33 s |
-| ss, 1.60 V, -40 C | 2131.2 | 2194.4 | 2.97 | 36 s |
-| ff, 1.98 V, 125 C | 1994.5 | 1921.3 | 3.67 | 34 s |
-| sf, 1.60 V, 125 C | 2405.1 | 2387.5 | 0.73 | 34 s |
-| fs, 1.60 V, -40 C | 1979.1 | 2031.7 | 2.66 | 35 s |
+| tt, 1.80 V, 27 C | 2179.3 | 2150.7 | 1.31 | 76 s |
+| ss, 1.60 V, -40 C | 2142.6 | 2197.9 | 2.58 | 83 s |
+| ff, 1.98 V, 125 C | 2011.0 | 1930.2 | 4.02 | 70 s |
+| sf, 1.60 V, 125 C | 2423.2 | 2400.3 | 0.95 | 78 s |
+| fs, 1.60 V, -40 C | 1988.4 | 2036.3 | 2.41 | 68 s |
+
+Against the CI run on commit 00966eb (2168.3 ohm, 2131.2 ohm, 1994.5 ohm, 2405.1 ohm and 1979.1 ohm) the
+transistors' trip resistance rose by 0.5% to 0.8%, with the capacitor that fuse_bit now holds across its strip.
 
 Against the CI run on commit 884b7d2 the transistors' trip resistance moved by 2.1% at ss and by under 0.5% at the
 other corners. The search without margin reads gave each corner within 0.4% of the old search on the old layout

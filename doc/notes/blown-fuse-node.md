@@ -30,8 +30,8 @@ strip, which shares the coupled charge. Placed across the strip, it loads the bi
 while a capacitor from the node to vss would have added sixteen of them to every bitline. The bench cells that stand
 a resistor in for the strip carry the same capacitor, and in the decks that take the cell current through vcell it
 joins the bitline ahead of vcell, so that the select resistance taken at the strobe holds no displacement current.
-The column bench then gave 0.162 V to 0.191 V, worst 0.191 V at ff, 1.98 V, -40 C on the open fuse (the same
-command on commit c8d9b62).
+The column bench then gave 0.162 V to 0.191 V, worst 0.191 V at ff, 1.98 V, -40 C on the open fuse (CI run on
+commit c8d9b62).
 
 A slower wordline fall was tried on a deck of one row (the decoder's nand3, wl_driver, seven intact cells and one
 blown cell, the bitline held at 0.10 V by a source), run outside the project. Without the capacitor an 18 ns fall
